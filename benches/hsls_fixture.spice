@@ -1,0 +1,18 @@
+.subckt hsls_fixture VDDL VSSH VH IN_SOURCE EN_SOURCE CLK_SOURCE IN EN CLK OUT
+* input drivers from the low-side logic
+Xin IN_SOURCE 0 0 VDDL VDDL IN sky130_fd_sc_hd__buf_2
+Xen EN_SOURCE 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_2
+Xclk CLK_SOURCE 0 0 VDDL VDDL CLK sky130_fd_sc_hd__buf_2
+
+* reference current drawn out of the pin
+Iref IREF 0 10u
+
+Xdut VDDL 0 VSSH VH IN EN CLK IREF OUT hsls
+
+* pre-driver load
+Cload OUT VSSH 1p
+
+* well junctions of the floating core: deep n-well to substrate, p-well to deep n-well
+Xdnw 0 VH sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
+Xpw VSSH VH sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=100
+.ends

@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Edge, delay and state figures of the whole-circuit benches.
+
+Each bench writes its waveforms with ngspice's wrdata (one time column, a header of vector
+names) into its run folder. Every figure is taken from those waveforms: input edges from IN,
+ramps from VSSH, strobes from RFS and INIT, and the latch state from OUT less VSSH.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+# delay limit of the specification, used by the function bench
+DELAY_LIMIT = 6e-9
+# time after an input edge before OUT must agree with IN
+SETTLE = 10e-9
+# a change of VSSH faster than this counts as a ramp
+RAMP_RATE = 0.1e9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0].lower() not in ("time", "v(time)"):
+        raise MeasureError(f"{path} has no header of vector names")
+    columns = {}
+    for name in names:
+        try:
+            columns[name] = header.index(name)
+        except ValueError:
+            raise MeasureError(f"{path} has no column {name}") from None
+    table = {name: [] for name in ("time", *names)}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values under {len(header)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        table["time"].append(values[0])
+        for name, column in columns.items():
+            table[name].append(values[column])
+    if len(table["time"]) < 2:
+        raise MeasureError(f"{path} holds no waveform")
+    if any(later < earlier for earlier, later in zip(table["time"], table["time"][1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def crossings(times, values, level, band):
+    """Edges of a signal through level, with a hysteresis of +-band: a list of (time, +1 or -1)."""
+    edges, state, last = [], None, None
+    for index, value in enumerate(values):
+        if value > level + band:
+            new = 1
+        elif value < level - band:
+            new = -1
+        else:
+            new = state
+        if index and (values[index - 1] - level) * (value - level) <= 0 and values[index - 1] != value:
+            fraction = (level - values[index - 1]) / (value - values[index - 1])
+            last = times[index - 1] + fraction * (times[index] - times[index - 1])
+        if state is not None and new != state:
+            edges.append((last if last is not None else times[index], new))
+        state = new
+    return edges
+
+
+def level_at(times, values, moment):
+    if moment <= times[0]:
+        return values[0]
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            span = times[index] - times[index - 1]
+            fraction = (moment - times[index - 1]) / span if span else 1.0
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def match_edges(in_edges, out_edges, end):
+    """Pair each input edge with the first output edge of its sense before the next input edge.
+
+    Returns the delays ((sense, seconds or None) for each input edge) and the unpaired output edges."""
+    delays, used = [], set()
+    for index, (moment, sense) in enumerate(in_edges):
+        stop = in_edges[index + 1][0] if index + 1 < len(in_edges) else end
+        found = None
+        for number, (out_moment, out_sense) in enumerate(out_edges):
+            if number not in used and moment <= out_moment < stop and out_sense == sense:
+                found = number
+                break
+        if found is None:
+            delays.append((sense, None))
+        else:
+            used.add(found)
+            delays.append((sense, out_edges[found][0] - moment))
+    extra = [edge for number, edge in enumerate(out_edges) if number not in used]
+    return delays, extra
+
+
+def signals(table, vdd, vh):
+    """Input and output edges, and the latch state as OUT less VSSH against half of VH."""
+    times = table["time"]
+    out = [value - ground for value, ground in zip(table["out"], table["vssh"])]
+    in_edges = crossings(times, table["in"], vdd / 2, 0.1 * vdd)
+    out_edges = crossings(times, out, vh / 2, 0.1 * vh)
+    return times, out, in_edges, out_edges
+
+
+def delay_figures(table, vdd, vh, start=0.0):
+    """Worst rising and falling delay, skew and missed or extra edges, for input edges after start."""
+    times, _, in_edges, out_edges = signals(table, vdd, vh)
+    in_edges = [edge for edge in in_edges if edge[0] >= start]
+    out_edges = [edge for edge in out_edges if edge[0] >= start]
+    if not in_edges:
+        raise MeasureError("IN has no edge in the record")
+    delays, extra = match_edges(in_edges, out_edges, times[-1])
+    rising = [value for sense, value in delays if sense > 0 and value is not None]
+    falling = [value for sense, value in delays if sense < 0 and value is not None]
+    missed = sum(value is None for _, value in delays) + len(extra)
+    figures = {"missed": missed}
+    if rising:
+        figures["tplh_ns"] = max(rising) * 1e9
+    if falling:
+        figures["tphl_ns"] = max(falling) * 1e9
+    if rising and falling:
+        figures["skew_ns"] = abs(max(rising) - max(falling)) * 1e9
+    return figures
+
+
+def ramps(times, vssh):
+    """Intervals in which VSSH moves faster than RAMP_RATE."""
+    found, begin = [], None
+    for index in range(1, len(times)):
+        span = times[index] - times[index - 1]
+        moving = span > 0 and abs(vssh[index] - vssh[index - 1]) / span > RAMP_RATE
+        if moving and begin is None:
+            begin = times[index - 1]
+        elif not moving and begin is not None:
+            found.append((begin, times[index - 1]))
+            begin = None
+    if begin is not None:
+        found.append((begin, times[-1]))
+    return found
+
+
+def held_windows(times, in_edges, initial, start):
+    """Intervals after start in which IN is held, each from SETTLE after its edge, with IN's level
+    and the edge that opened it (None for the first)."""
+    windows, level, begin, opened = [], initial, start, None
+    for moment, sense in in_edges:
+        if moment > begin:
+            windows.append((begin, moment, level, opened))
+        level, begin, opened = sense > 0, max(begin, moment + SETTLE), moment
+    if times[-1] > begin:
+        windows.append((begin, times[-1], level, opened))
+    return windows
+
+
+def mismatches(times, out, vh, windows):
+    """Number of times the latch state is found or falls away from the level that IN holds."""
+    count = 0
+    for begin, end, level, _ in windows:
+        wrong_before = False
+        for moment, value in zip(times, out):
+            if moment < begin or moment > end:
+                continue
+            wrong = (value > vh / 2) != level
+            if wrong and not wrong_before:
+                count += 1
+            wrong_before = wrong
+    return count
+
+
+def slew_figures(table, vdd, vh, start):
+    """Upsets while IN is held, and input edges inside a ramp that OUT failed to follow.
+
+    The interval after an edge inside a ramp is judged from the end of that ramp, as a follow
+    and not as an upset."""
+    times, out, in_edges, _ = signals(table, vdd, vh)
+    in_edges = [edge for edge in in_edges if edge[0] >= start]
+    moving = ramps(times, table["vssh"])
+    if not moving:
+        raise MeasureError("VSSH has no ramp in the record")
+    ramp_end = {}
+    for moment, _ in in_edges:
+        for begin, end in moving:
+            if begin <= moment <= end:
+                ramp_end[moment] = end
+    initial = level_at(times, table["in"], start) > vdd / 2
+    windows = held_windows(times, in_edges, initial, start)
+    upsets = mismatches(times, out, vh, [window for window in windows if window[3] not in ramp_end])
+    failed = 0
+    for begin, end, level, opened in windows:
+        if opened in ramp_end:
+            check = (max(begin, ramp_end[opened] + SETTLE), end, level, opened)
+            if check[0] >= end:
+                raise MeasureError("the next edge comes before an edge inside a ramp could settle")
+            failed += mismatches(times, out, vh, [check]) > 0
+    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed}
+
+
+def function_errors(table, vdd, vh, start):
+    """Input edges missed or followed later than DELAY_LIMIT, extra output edges, and wrong held states."""
+    times, out, in_edges, out_edges = signals(table, vdd, vh)
+    in_edges = [edge for edge in in_edges if edge[0] >= start]
+    out_edges = [edge for edge in out_edges if edge[0] >= start]
+    if not in_edges:
+        raise MeasureError("IN has no edge in the record")
+    delays, extra = match_edges(in_edges, out_edges, times[-1])
+    missed = sum(value is None for _, value in delays)
+    late = sum(value is not None and value > DELAY_LIMIT for _, value in delays)
+    initial = level_at(times, table["in"], start) > vdd / 2
+    wrong = mismatches(times, out, vh, held_windows(times, in_edges, initial, start))
+    worst = max((value for _, value in delays if value is not None), default=math.nan)
+    return {"errors": missed + late + len(extra) + wrong, "missed": missed, "late": late,
+            "extra": len(extra), "wrong": wrong, "worst_delay_ns": worst * 1e9}
+
+
+def startup_errors(table, vdd, vh):
+    """Checks after each start-up reset strobe (RFS rising with INIT high) where OUT is above 10% of VH.
+
+    Each check runs from SETTLE after the strobe until the next RFS strobe."""
+    times = table["time"]
+    out = [value - ground for value, ground in zip(table["out"], table["vssh"])]
+    strobes = crossings(times, table["rfs"], vdd / 2, 0.1 * vdd)
+    rises = [moment for moment, sense in strobes if sense > 0]
+    resets = [moment for moment in rises if level_at(times, table["init"], moment + 0.2e-9) > vdd / 2]
+    if not resets:
+        raise MeasureError("no start-up reset strobe in the record")
+    errors = 0
+    for moment in resets:
+        following = [later for later in rises if later > moment]
+        end = following[0] if following else times[-1]
+        if end - moment <= SETTLE:
+            raise MeasureError("the next strobe comes before OUT could settle after a reset strobe")
+        peak = max(value for when, value in zip(times, out) if moment + SETTLE <= when <= end)
+        errors += peak > 0.1 * vh
+    return {"errors": errors, "checks": len(resets)}
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text}") from None
+
+
+def main(argv):
+    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh"],
+             "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"]}
+    if len(argv) < 2 or argv[1] not in kinds:
+        print(f"usage: hsls_measure.py {'|'.join(kinds)} [START_NS]", file=sys.stderr)
+        return 2
+    kind = argv[1]
+    try:
+        start = float(argv[2]) * 1e-9 if len(argv) > 2 else 0.0
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd, vh = environment_number("SIGNOFF_VDD"), environment_number("SIGNOFF_VH")
+        table = read_table(folder / f"{kind}.txt", kinds[kind])
+        if kind == "delay":
+            figures = delay_figures(table, vdd, vh, start)
+        elif kind == "slew":
+            figures = slew_figures(table, vdd, vh, start)
+        elif kind == "function":
+            figures = function_errors(table, vdd, vh, start)
+        else:
+            figures = startup_errors(table, vdd, vh)
+    except (MeasureError, ValueError) as error:
+        print(f"hsls_measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

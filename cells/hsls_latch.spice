@@ -1,0 +1,32 @@
+.subckt hsls_latch VH VSSH Q QB SN RN
+
+* cross-coupled inverters
+* long and narrow to keep the latch weak, so a one-sided 48 uA still holds at ss 125 C and 94 uA flips it at ff -40 C
+Xpq Q QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnq Q QB VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpqb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnqb QB Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* set pull-down mirror
+* six units, equal to the pmos output ratio, so rise and fall see the same current
+Xdiode_set SN SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_set_1 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_set_2 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_set_3 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_set_4 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_set_5 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_set_6 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset pull-down mirror
+Xdiode_reset RN RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_reset_1 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_reset_2 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_reset_3 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_reset_4 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_reset_5 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_reset_6 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+Cw_q Q VSSH 3f
+Cw_qb QB VSSH 3f
+.ends hsls_latch

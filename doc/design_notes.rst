@@ -1,0 +1,62 @@
+Design notes
+============
+
+Failures met while building hsls, each with its cause and the fix that the design now carries.
+All were seen in schematic simulation at the corners named.
+
+Buffer output stage
+-------------------
+
+The first output stage used nfet_g5v0d10v5 with several fingers (w=16 nf=4 and w=18 nf=6), and
+ngspice stopped on a negative pclm from the model's parameter check. The model's width binning
+goes wrong for fingers wider than about 3 um at these totals. The stage is now built from parallel
+instances (two 9 um NMOS of three fingers, three 14 um PMOS of four fingers).
+
+Hold test of the latch
+----------------------
+
+The first hold test drove equal currents into both mirror diodes, as a common-mode remainder, and
+the latch never moved even at 60 uA a diode. Because the pull-down mirror gain equals the PMOS
+output ratio k, the pull-up and pull-down that one side receives cancel as soon as a latch node
+leaves its rail. The threat to the held state is the difference between the two D currents, so
+hold is now judged with current into one diode only: 8.0 uA a diode (48 uA at the latch node)
+still holds at ss, 125 C, against the 30 uA needed.
+
+Reference kick in the sink
+--------------------------
+
+As first built, node A of the Wilson sink idled at VDDL with the reference PMOS in triode. Each
+pulse kicked A to 2.2 V, above the 1.95 V that the thin-oxide Q3 and Q4 allow, A took about 2 ns
+to come down, and the gate charge of the reference pulled PB down by about 70 mV. The settled
+ratio read 1.18 to 1.33. The sink now has a switched idle clamp: a copy of Q4 and Q1 takes the
+reference while G is low, so A idles at its settled level and the reference stays in saturation.
+The clamp draws the 10 uA reference from VDDL while idle, which the architecture had not planned.
+
+Headroom of node A at ss_cold
+-----------------------------
+
+With Q3 and Q4 in the substrate, body effect put A at 1.36 to 1.48 V at ss, -40 C, where the
+reference PMOS (w=4 l=2) needs about 0.3 V below VDDL of 1.62 V. Wider Q1 and Q2 and isolated
+p-wells for Q3, Q4 and the clamp copy of Q4, each with its body on its own source, bring A to
+1.30 V. The layout of the core must draw these p-wells in a deep n-well.
+
+Width of the clamp switch
+-------------------------
+
+The switch of the idle clamp sets the idle level of A and so the start of every pulse. At w=2 the
+settled ratio reached 1.15 and at w=8 it fell to 0.855. It is w=4 (thick oxide, because its gate
+reaches VDDL).
+
+Phase margin read from the closed loop
+--------------------------------------
+
+A pole-pair fit to the closed-loop transfer read the Wilson phase margin 12 to 15 degrees low
+against a broken-loop run. The cascode path adds about 150 ps of phase, which a real zero in the
+fit now absorbs. Near 45 degrees the method still reads 10 to 17 degrees low (found by loading
+node M on purpose), so it errs towards a fail.
+
+mult= on a kit instance
+-----------------------
+
+In a DC test, mult=10 on a kit transistor instance was ignored without a message. Ratios are built
+from repeated unit instances everywhere.

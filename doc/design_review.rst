@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of hsls was reviewed before design work started, by reading it against the
+specification and working concrete cases through it by hand and with small operating-point
+runs. A second reading of the plan added the last four cases. The table keeps every fault that
+held, with the fix that the design carries and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, -40 C and VDDL 1.62 V the pulse transistor, with its source on the Wilson stack
+       and body effect, gets 1.07 V of gate drive and passes about 43 uA.
+     - serious
+     - The pulse gates are bootstrapped from a MIM capacitor precharged to VDDL, to at least
+       2.4 V at ss_cold and at most 3.5 V at ff.
+     - pulse bench at ss_cold at both VSSH, printing VDS of Q3 and the boosted gate voltage
+   * - With VSSH at 5 V the conducting pulse transistor sees about 8.5 V on its drain and adds
+       2.5 times its current by impact ionisation.
+     - serious
+     - An nfet_g5v0d10v5 cascode on VB (half of VH) splits the drain voltage.
+     - pulse bench at VSSH 5 V, printing the current at D beside the current at S and VDS of both
+       high-voltage devices
+   * - Common-mode clamps gated by the other side's D regenerate and steer the whole
+       common-mode current into one diode.
+     - serious
+     - The clamps are gated by a replica branch (held-off sink, cascode and diode on DX) at unity
+       gain.
+     - slew and slew_mismatch rows
+   * - Node D carries about ten times the charge in the first delay budget.
+     - serious
+     - The mirror runs at about 1 V of overdrive, the clamp gates sit on DX, the boosted gate
+       gives a large surge and the pulse is at least twice the core's flip time.
+     - delay rows at ss at both temperatures, and the time for D to fall in the pulse bench
+   * - Only the falling edge went through a weak latch NMOS, 1.1 to 1.7 ns of skew at ss_cold.
+     - serious
+     - Push-pull drive: each pulse pulls one latch node up through a PMOS output and the other
+       down through an NMOS mirror on VSSH.
+     - skew row at every corner and temperature
+   * - Hold and flip limits of the latch were taken at the wrong corners.
+     - serious
+     - Flip is shown at ff, -40 C, VH 5.5 V and hold at ss and ff at 125 C.
+     - delay rows at ff, -40 C, and the slew rows
+   * - With EN and the clock running before VH is up, the reset pulse is lost and the latch may
+       power up set.
+     - serious
+     - The datasheet requires EN to rise after VH is valid, and the sequencer re-sends IN two
+       clocks after its reset.
+     - startup_ns and startup_us; the early_ns and early_us benches print the orders that the
+       datasheet rules out
+   * - A falling ramp forward-biases the p+ drains of D and DX inside the deep n-well, the
+       emitter of a parasitic PNP.
+     - serious
+     - Rings in the layout (an n+ ring at VH and a p+ ring at VSSH between the mirror and the
+       latch p-well).
+     - slew bench figure of the junction current; the ring placement is not drawn yet
+   * - The CI time was priced several times too low.
+     - serious
+     - Every deck gives TMAX, the clock is held during the slow ramp, and the README records
+       each bench's time.
+     - the whole CI run
+   * - A PMOS cascode with its gate on VSSH takes none of the voltage.
+     - serious
+     - Replaced by the NMOS cascode on VB.
+     - as the cascode case above
+   * - An isolated pulse transistor with its body on S drives S below ground on a falling ramp.
+     - serious
+     - The pulse transistor stays in the substrate, and its gate is bootstrapped.
+     - slew benches, peak VGS of Q3
+   * - A clamp four times the replica's width starves the diode during a ramp.
+     - serious
+     - The clamp has the width and length of the replica diode.
+     - slew and slew2 with edges inside the ramps
+   * - Push-pull drive does not cancel common-mode current in a held state.
+     - serious
+     - The hold budget counts k times the remainder on both latch nodes.
+     - slew rows
+   * - After a falling ramp the replica clamps arrive too late on the next rise.
+     - serious
+     - The replica sink is fired for about 1.5 ns after every set, reset and refresh pulse.
+     - slew, slew2 and slew_mismatch, in the order of ramps that contains the case
+   * - A single MIM capacitor of the VB divider would carry up to 5.25 V.
+     - serious
+     - Each arm is two MIM capacitors in series with the middle on a divider tap, and the DC
+       stacks are PMOS diodes in their own n-wells.
+     - largest capacitor voltage printed by the pulse bench
+   * - A pulse during a falling ramp loses about 32 uA per V/ns to dragging D down.
+     - serious
+     - The flip budget is k times 0.7 of nominal less 32 uA per V/ns.
+     - edges inside the ramps in slew and slew2
+   * - Energy was under-counted (21 pJ).
+     - minor
+     - Recounted at about 35 pJ, under the 60 pJ limit.
+     - energy row
+   * - Static current is dominated by D recovering after the last pulse.
+     - minor
+     - Static current is read at least 1 us after the last edge.
+     - static rows
+   * - The INIT reset ignored an IN edge just before it.
+     - minor
+     - The sequencer re-sends IN two clocks after the reset.
+     - start-up benches sample OUT between the reset and the second strobe
+   * - At VSSH 0 V the cascode limits the surge to about 0.3 mA at ss.
+     - minor
+     - The delay budget is 4.0 ns at ss and the pulse at least twice the flip time.
+     - delay rows
+   * - A boosted gate of 4 V at ff lifts S past the 1.95 V limit of Q3 at VSSH 5 V.
+     - minor
+     - The boosted gate is capped at 3.5 V.
+     - pulse bench, VDS of Q3 at VSSH 5 V
+   * - On a falling ramp the output PMOS of the mirror sees about 6 V from gate to drain.
+     - minor
+     - None yet; the figure is printed.
+     - slew bench, peak gate-drain voltage
+   * - The replica pulse after a refresh feeds both D nodes through the clamps and starves an
+       IN edge whose pulse starts during it (delay about 6.3 ns at the slow corner).
+     - serious
+     - The replica pulse is cancelled as soon as a set or reset pulse starts.
+     - function bench, IN edges placed across the refresh and replica pulses
+   * - The slew bench started with IN high and no rising edge, so the simulator chose the latch
+       state and a latch that fell to the wrong state could pass.
+     - serious
+     - The slew benches send a real IN rise first and count an upset whenever OUT differs from
+       IN while IN is held.
+     - slew, slew2 and slew_mismatch
+   * - The replica sink was both fired after every pulse and tied off, with no port for its
+       pulse.
+     - serious
+     - hsls_core has a replica gate port (REPG), driven by a third bootstrapped driver in
+       hsls_pulsegen.
+     - slew benches
+   * - Stopping CLK or dropping EN between the reset strobe and the second strobe leaves OUT low
+       with IN high.
+     - serious
+     - The datasheet requires EN to stay high and CLK to run for five clocks after EN is seen
+       high, until the second strobe.
+     - datasheet rule; the sequencer bench is not built yet

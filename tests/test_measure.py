@@ -1,0 +1,191 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import hsls_measure as measure  # noqa: E402
+
+VDD, VH = 1.8, 5.0
+STEP = 0.05e-9
+
+
+def steps(length):
+    return [index * STEP for index in range(int(round(length / STEP)) + 1)]
+
+
+def square(times, edges, high, low=0.0, start_high=False):
+    """A waveform with 0.1 ns edges starting at each time in edges, alternating in level."""
+    values = []
+    for moment in times:
+        level = start_high
+        value = high if level else low
+        for edge in edges:
+            if moment >= edge + 0.1e-9:
+                level = not level
+                value = high if level else low
+            elif moment > edge:
+                fraction = (moment - edge) / 0.1e-9
+                value = (low + (high - low) * fraction) if not level else (high - (high - low) * fraction)
+                break
+        values.append(value)
+    return values
+
+
+def table(times, in_edges, out_edges, vssh=None, start_high=False, out_high=None):
+    vssh = vssh or [0.0] * len(times)
+    out = square(times, out_edges, VH, start_high=start_high if out_high is None else out_high)
+    return {"time": times, "in": square(times, in_edges, VDD, start_high=start_high),
+            "out": [value + ground for value, ground in zip(out, vssh)], "vssh": vssh}
+
+
+def test_delay_known_answer():
+    times = steps(200e-9)
+    ins = [20e-9, 45e-9, 70e-9, 95e-9]
+    outs = [20e-9 + 2e-9, 45e-9 + 3e-9, 70e-9 + 2e-9, 95e-9 + 3e-9]
+    figures = measure.delay_figures(table(times, ins, outs), VDD, VH)
+    assert figures["tplh_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["tphl_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["skew_ns"] == pytest.approx(1.0, abs=0.03)
+    assert figures["missed"] == 0
+
+
+def test_delay_swapped_edges():
+    times = steps(120e-9)
+    ins = [20e-9, 45e-9]
+    figures = measure.delay_figures(table(times, ins, [23e-9, 47e-9]), VDD, VH)
+    assert figures["tplh_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["tphl_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_delay_takes_worst_in_either_order(first, second):
+    times = steps(200e-9)
+    ins = [20e-9, 45e-9, 70e-9, 95e-9]
+    outs = [20e-9 + first, 45e-9 + 1e-9, 70e-9 + second, 95e-9 + 1e-9]
+    figures = measure.delay_figures(table(times, ins, outs), VDD, VH)
+    assert figures["tplh_ns"] == pytest.approx(4.0, abs=0.02)
+    assert figures["tphl_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_missed_and_extra_edges():
+    times = steps(200e-9)
+    ins = [20e-9, 45e-9, 70e-9, 95e-9]
+    # the first rise is never followed, so OUT also has no first fall
+    figures = measure.delay_figures(table(times, ins, [72e-9, 97e-9]), VDD, VH)
+    assert figures["missed"] == 2
+    glitch = [22e-9, 30e-9, 31e-9, 47e-9, 72e-9, 97e-9]
+    assert measure.delay_figures(table(times, ins, glitch), VDD, VH)["missed"] == 2
+
+
+def test_start_leaves_out_earlier_edges():
+    times = steps(200e-9)
+    ins = [20e-9, 45e-9, 70e-9, 95e-9]
+    outs = [20e-9 + 5e-9, 45e-9 + 5e-9, 70e-9 + 2e-9, 95e-9 + 2e-9]
+    figures = measure.delay_figures(table(times, ins, outs), VDD, VH, start=60e-9)
+    assert figures["tplh_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def ramp(times, begin, rate, rise=True):
+    span = 5.0 / rate
+    values = []
+    for moment in times:
+        fraction = min(max((moment - begin) / span, 0.0), 1.0)
+        values.append(5.0 * fraction if rise else 5.0 * (1 - fraction))
+    return values
+
+
+def test_slew_counts_an_upset_while_held():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    good = table(times, [20e-9], [22e-9], vssh=vssh)
+    assert measure.slew_figures(good, VDD, VH, 0.0)["upsets"] == 0
+    upset = table(times, [20e-9], [22e-9, 53e-9], vssh=vssh)
+    assert measure.slew_figures(upset, VDD, VH, 0.0)["upsets"] == 1
+
+
+def test_slew_counts_a_wrong_state_before_any_ramp():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    # IN rises at 20 ns but OUT never follows: the latch holds the wrong state through the ramp
+    never = table(times, [20e-9], [], vssh=vssh)
+    assert measure.slew_figures(never, VDD, VH, 0.0)["upsets"] == 1
+
+
+def test_slew_edge_inside_a_ramp():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    followed = table(times, [20e-9, 52e-9], [22e-9, 55e-9], vssh=vssh)
+    figures = measure.slew_figures(followed, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 0, 0)
+    missed = table(times, [20e-9, 52e-9], [22e-9], vssh=vssh)
+    figures = measure.slew_figures(missed, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 1, 0)
+
+
+def test_function_counts_late_edges():
+    times = steps(200e-9)
+    ins = [20e-9, 45e-9, 70e-9, 95e-9]
+    outs = [20e-9 + 2e-9, 45e-9 + 7e-9, 70e-9 + 2e-9, 95e-9 + 2e-9]
+    figures = measure.function_errors(table(times, ins, outs), VDD, VH, 0.0)
+    assert figures["late"] == 1
+    assert figures["errors"] == 1
+    assert figures["worst_delay_ns"] == pytest.approx(7.0, abs=0.02)
+
+
+def strobes(times, moments, width):
+    return square(times, [edge for moment in moments for edge in (moment, moment + width)], VDD)
+
+
+def test_startup_counts_high_output_after_reset():
+    times = steps(300e-9)
+    rfs = strobes(times, [50e-9, 110e-9], 20e-9)
+    init = strobes(times, [30e-9], 60e-9)
+    low = {"time": times, "out": [0.0] * len(times), "vssh": [0.0] * len(times), "rfs": rfs, "init": init}
+    assert measure.startup_errors(low, VDD, VH) == {"errors": 0, "checks": 1}
+    high = dict(low, out=[VH] * len(times))
+    assert measure.startup_errors(high, VDD, VH)["errors"] == 1
+    # OUT goes high only after the second strobe, as IN asks
+    late = dict(low, out=square(times, [120e-9], VH))
+    assert measure.startup_errors(late, VDD, VH)["errors"] == 0
+
+
+def test_startup_needs_a_reset_strobe():
+    times = steps(100e-9)
+    flat = {"time": times, "out": [0.0] * len(times), "vssh": [0.0] * len(times),
+            "rfs": [0.0] * len(times), "init": [0.0] * len(times)}
+    with pytest.raises(measure.MeasureError):
+        measure.startup_errors(flat, VDD, VH)
+
+
+def write(path, rows, header="time in out vssh"):
+    path.write_text(header + "\n" + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+
+
+def test_read_table_refuses_bad_files(tmp_path):
+    names = ["in", "out"]
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt", names)
+    write(tmp_path / "short.txt", [[0, 1, 2, 3], [1e-9, 1, 2]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "short.txt", names)
+    write(tmp_path / "text.txt", [[0, 1, 2, 3], [1e-9, 1, "nan", 3]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "text.txt", names)
+    write(tmp_path / "column.txt", [[0, 1, 2, 3], [1e-9, 1, 2, 3]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "column.txt", ["q"])
+    write(tmp_path / "nohead.txt", [[0, 1, 2, 3], [1e-9, 1, 2, 3]], header="")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "nohead.txt", names)
+
+
+def test_command_fails_on_missing_and_garbled_input(tmp_path):
+    script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(script), "delay"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and "missing" in done.stderr
+    (tmp_path / "delay.txt").write_text("time in out vssh\n0 0 0\n")
+    done = subprocess.run([sys.executable, str(script), "delay"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
