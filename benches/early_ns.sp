@@ -2,6 +2,6 @@ hsls start-up with EN high through a VH ramp of 10 ns
 .include ../cells/hsls.spice
 .include hsls_fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param tstart=10n tramp=10n tmax=250p
+.param tstart=10n tramp=10n tmax=250p period=40n after=550n
 .include startup_early.spice
 .end

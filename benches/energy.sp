@@ -17,7 +17,7 @@ Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
 .control
 set num_threads=1
 save i(vvh) v(vh) v(vssh)
-tran 20p 2.4u 0 250p
+tran 20p 2.4u 0 1n
 let power = -i(vvh)*(v(vh)-v(vssh))
 meas tran drawn integ power from=790n to=2390n
 let load = 8*1p*vhigh*vhigh

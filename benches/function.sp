@@ -39,7 +39,7 @@ Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
 .control
 set num_threads=1
 save v(in) v(out) v(vssh)
-tran 20p $&tstop 0 250p
+tran 20p $&tstop 0 500p
 let out = v(out)
 let vssh = v(vssh)
 let in = v(in)

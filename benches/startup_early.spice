@@ -1,6 +1,7 @@
 * orders that the datasheet rules out, printed only: VH ramps by {tramp} from {tstart} with EN
-* already high, once with CLK at 25 MHz (early) and once with CLK stopped (stopped); IN stays low
-.param tvalid={tstart+tramp} tend={tvalid+550n}
+* already high, once with CLK of period {period} running (early) and once with CLK stopped (stopped);
+* IN stays low, and the run lasts until a refresh after VH is valid
+.param tvalid={tstart+tramp} tend={tvalid+after}
 
 Vvdd vddl 0 {vdd}
 Vvssh vssh 0 0
@@ -8,7 +9,7 @@ Ven en_source 0 pwl(0 0 2n 0 2.1n {vdd})
 Vin in_source 0 0
 
 Vvh_early vh_early vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
-Vclk_early clk_early 0 pulse(0 {vdd} 5n 0.1n 0.1n 19.9n 40n)
+Vclk_early clk_early 0 pulse(0 {vdd} 5n 0.1n 0.1n {period/2-0.1n} {period})
 Xearly vddl vssh vh_early in_source en_source clk_early in_early en_early clk_early_in out_early hsls_fixture
 
 Vvh_stopped vh_stopped vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
@@ -23,8 +24,8 @@ tran 50p $&tstop 0 $&tmax
 meas tran last_refresh when v(xearly.xdut.rfs)=$&half_vdd rise=last
 meas tran early_out find v(out_early) at=$&tstop
 meas tran stopped_out find v(out_stopped) at=$&tstop
-let early_refreshed = last_refresh > valid
-let early_wrong = early_out > half_vh
-let stopped_high = stopped_out > half_vh
+let early_refreshed = last_refresh gt valid
+let early_wrong = early_out gt half_vh
+let stopped_high = stopped_out gt half_vh
 print early_refreshed early_wrong stopped_high
 .endc

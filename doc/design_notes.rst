@@ -60,3 +60,42 @@ mult= on a kit instance
 
 In a DC test, mult=10 on a kit transistor instance was ignored without a message. Ratios are built
 from repeated unit instances everywhere.
+
+Boost lost on a quick re-fire
+-----------------------------
+
+A second pulse from the same bootstrap driver within about 1 ns of the first reached only 1.2 V at
+ss_cold. The top plate was dragged down when the bottom plate fell after the output switch had
+opened, and the precharge PMOS, with only VDDL of drive, refills it slowly. The bottom plate now
+falls before the switch opens, so the gate charge returns to the capacitor. A refresh that re-sends
+the same state within about 1 ns of the previous pulse still gets 1.6 to 2.2 V at ss, which is
+harmless because the latch already holds that state.
+
+Replica pulse overlapping the real pulse
+----------------------------------------
+
+Once the gate fall was slowed by the charge recycling, the replica pulse, still started from the
+logic request, overlapped the end of the real pulse. The replica timer and its start are now gated
+by the pull-down enables of the real drivers.
+
+Slow cancel of the replica pulse
+--------------------------------
+
+A new set or reset request took 0.6 ns to cancel REPG at ss_cold, through six stages. The request
+now enters the first stage of the REPG driver as a NOR input and also drives a direct
+nfet_g5v0d10v5 pull-down on REPG. The cancel takes 0.08 to 0.18 ns.
+
+Undershoot of the switch gate
+-----------------------------
+
+At the end of a pulse the falling top plate coupled through the 10 um output switch into its gate
+node, which undershot to -0.43 V and put 2.4 V across thin-oxide devices of the NOR holding it.
+The NOR now holds on a copy of the bottom plate delayed by two inverters, and the undershoot is
+-0.13 V.
+
+Time step at coincident edges
+-----------------------------
+
+With RFS and IN edges at the same instant, ngspice's default trapezoidal integration stopped with
+"timestep too small" at ss_cold and ss at 125 C in the block's own test decks. Those decks use
+method=gear.

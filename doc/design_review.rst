@@ -137,6 +137,6 @@ held, with the fix that the design carries and the bench or run that covers it.
    * - Stopping CLK or dropping EN between the reset strobe and the second strobe leaves OUT low
        with IN high.
      - serious
-     - The datasheet requires EN to stay high and CLK to run for five clocks after EN is seen
-       high, until the second strobe.
+     - The datasheet requires EN to stay high and CLK to run for at least seven clock cycles
+       after EN rises, until the second strobe.
      - datasheet rule; the sequencer bench is not built yet

@@ -1,0 +1,186 @@
+hsls datasheet
+==============
+
+hsls is a floating high-side level shifter for the SKY130 gate-driver macros of a motor-control
+chip. It carries a 1.8 V command referred to ground into a 5 V domain that rides on a switch node
+between 0 and 5 V, and drives a 1 pF pre-driver load in that domain.
+
+An edge of IN becomes a current pulse of about 5 ns in a ground-referred sink. A floating PMOS
+mirror carries the pulse into the floating domain, where it sets or resets a symmetric
+cross-coupled latch, and a tapered buffer drives OUT. Each sink is an improved Wilson current
+mirror, which regulates the pulse to ten times IREF and holds itself clamped between pulses. A
+replica sink, fired for about 1.5 ns after every pulse, gates two unity-gain clamps that supply
+the common-mode current of the mirror nodes while the switch node slews. A small sequencer resets
+the latch on enable and re-sends the state of IN every 64 clocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDDL
+     - supply
+     - 1.62 to 1.98 V
+     - low-side supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VSSH
+     - supply
+     - 0 to 5 V
+     - switch node, floating ground
+   * - VH
+     - supply
+     - VSSH + 4.5 to 5.5 V
+     - floating supply, at most 10.5 V to VSS
+   * - IN
+     - input
+     - VDDL
+     - command, OUT follows it
+   * - EN
+     - input
+     - VDDL
+     - sequencer enable, low holds the sequencer in reset
+   * - CLK
+     - input
+     - VDDL
+     - sequencer clock, 10 MHz nominal, 1 to 100 MHz
+   * - IREF
+     - input
+     - VDDL
+     - reference current of 10 uA, drawn out of the pin
+   * - OUT
+     - output
+     - VSSH to VH
+     - to the pre-driver, 1 pF to VSSH
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDL
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - VH - VSSH
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+   * - VSSH to VSS
+     - 0
+     -
+     - 5
+     - V
+   * - VSSH slew rate
+     -
+     -
+     - 1
+     - V/ns
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - CLK frequency
+     - 1
+     - 10
+     - 100
+     - MHz
+   * - Load on OUT
+     -
+     - 1
+     -
+     - pF
+   * - Junction temperature
+     - -40
+     -
+     - 125
+     - C
+
+Operation
+---------
+
+A rising edge of IN fires the set sink and a falling edge the reset sink. Each pulse gate is
+bootstrapped from a MIM capacitor precharged to VDDL, to between 2.4 V and 3.5 V, because the
+drain-extended pulse transistor sits on the Wilson stack with its body on the substrate. An NMOS
+cascode on VB, half of VH, shares the drain voltage with the pulse transistor, so neither
+conducts above about 5.3 V when VSSH is at 5 V.
+
+Each latch node is driven push-pull: a set pulse pulls Q up through the mirror output of ratio 6
+and pulls QB down through an NMOS mirror on VSSH fed by the mirror's second output, and a reset
+pulse does the same the other way round. Both output edges take the same path, which keeps the
+skew small.
+
+When EN rises, the sequencer synchronises it in two clocks, raises INIT, and one clock later
+sends a refresh strobe that fires a reset pulse whatever IN is. INIT falls one clock after that
+strobe, and two clocks later a second strobe re-sends IN. From then on a strobe re-sends IN every
+64 clocks. A refresh reads IN live, so it never overrides a newer edge. A replica pulse in
+progress is cut short by any new set or reset pulse.
+
+Power-up and enable rules
+-------------------------
+
+The reset pulse that follows EN is lost if VH is not yet valid, and the symmetric latch may then
+power up set. The following rules hold for every use of hsls:
+
+- EN must rise after VH has reached 4.5 V above VSSH.
+- After EN rises, EN must stay high and CLK must run for at least seven clock cycles, until the
+  second strobe. With IN high at enable, OUT is low between the reset strobe and the second
+  strobe (three clocks), and stopping CLK or dropping EN inside that window leaves OUT low until
+  IN next changes or a later refresh arrives.
+- Stopping CLK after the second strobe only pauses refresh.
+
+If EN is already high when VH comes up, OUT follows IN from the first refresh after VH is valid,
+at most 64 clocks later. The benches early_ns and early_us print what OUT does in that order and
+with CLK stopped.
+
+Performance
+-----------
+
+The figures below are from the sign-off run named in the README, on the schematic netlists of the
+blocks (no layout is drawn yet), at the corners tt (1.80 V, 27 C, VH 5.0 V), ss_cold (1.62 V,
+-40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay rows run at -40 C and 125 C in
+place of each corner's own temperature, and at VSSH of 0 and 5 V.
+
+.. include:: performance.rst
+
+Changes from the original design
+--------------------------------
+
+The topology follows a pulse-triggered SR latch level shifter with an improved Wilson current
+mirror and common-mode clamps that was built for 50 to 100 V supplies with DMOS devices in a
+0.35 um high-voltage CMOS process (the comparison of pulse-triggered and level-triggered floating
+level shifters for 50 to 100 V, Sections II and IV). hsls keeps the technique and changes the
+following, for the reasons given:
+
+- The pulse transistors are 10.5 V drain-extended NMOS instead of DMOS, with an NMOS cascode on
+  half of VH, because a single device avalanches with 8.5 V on its drain when VSSH is at 5 V.
+- The pulse gates are bootstrapped, because at the slow corner and 1.62 V the pulse transistor on
+  the Wilson stack would pass about a third of the pulse current.
+- The common-mode clamps are gated by a replica branch at unity gain instead of by the other
+  side's mirror node, because cross-gated clamps regenerate and steer the whole common-mode
+  current into one side.
+- The latch is driven push-pull, so both edges take the same path and the skew stays well under
+  1.5 ns.
+- A replica pulse follows every pulse, so the clamps restore both mirror nodes after a falling
+  ramp of VSSH.
+- A sequencer resets the latch on enable and refreshes it every 64 clocks, because the symmetric
+  latch has no preferred power-up state.
+- Each sink idles with its reference current flowing through a switched copy of the Wilson's
+  input side (10 uA from VDDL a sink), which holds the Wilson's gate node at its settled level,
+  so a pulse settles within about 1 ns without kicking the reference.
