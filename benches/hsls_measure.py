@@ -119,14 +119,20 @@ def signals(table, vdd, vh):
     return times, out, in_edges, out_edges
 
 
-def delay_figures(table, vdd, vh, start=0.0):
-    """Worst rising and falling delay, skew and missed or extra edges, for input edges after start."""
-    times, _, in_edges, out_edges = signals(table, vdd, vh)
+def paired_edges(table, vdd, vh, start):
+    """The signals, and the input edges after start paired with the output edges after start."""
+    times, out, in_edges, out_edges = signals(table, vdd, vh)
     in_edges = [edge for edge in in_edges if edge[0] >= start]
     out_edges = [edge for edge in out_edges if edge[0] >= start]
     if not in_edges:
         raise MeasureError("IN has no edge in the record")
     delays, extra = match_edges(in_edges, out_edges, times[-1])
+    return times, out, in_edges, delays, extra
+
+
+def delay_figures(table, vdd, vh, start=0.0):
+    """Worst rising and falling delay, skew and missed or extra edges, for input edges after start."""
+    _, _, _, delays, extra = paired_edges(table, vdd, vh, start)
     rising = [value for sense, value in delays if sense > 0 and value is not None]
     falling = [value for sense, value in delays if sense < 0 and value is not None]
     missed = sum(value is None for _, value in delays) + len(extra)
@@ -214,12 +220,7 @@ def slew_figures(table, vdd, vh, start):
 
 def function_errors(table, vdd, vh, start):
     """Input edges missed or followed later than DELAY_LIMIT, extra output edges, and wrong held states."""
-    times, out, in_edges, out_edges = signals(table, vdd, vh)
-    in_edges = [edge for edge in in_edges if edge[0] >= start]
-    out_edges = [edge for edge in out_edges if edge[0] >= start]
-    if not in_edges:
-        raise MeasureError("IN has no edge in the record")
-    delays, extra = match_edges(in_edges, out_edges, times[-1])
+    times, out, in_edges, delays, extra = paired_edges(table, vdd, vh, start)
     missed = sum(value is None for _, value in delays)
     late = sum(value is not None and value > DELAY_LIMIT for _, value in delays)
     initial = level_at(times, table["in"], start) > vdd / 2

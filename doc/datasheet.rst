@@ -152,12 +152,70 @@ with CLK stopped.
 Performance
 -----------
 
-The figures below are from the sign-off run named in the README, on the schematic netlists of the
-blocks (no layout is drawn yet), at the corners tt (1.80 V, 27 C, VH 5.0 V), ss_cold (1.62 V,
--40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay rows run at -40 C and 125 C in
-place of each corner's own temperature, and at VSSH of 0 and 5 V.
+The figures below are from the sign-off run of commit 8c5385a (the CI run of 2026-12-23), on the
+schematic netlists of the blocks (no layout is drawn yet), at the corners tt (1.80 V, 27 C, VH
+5.0 V), ss_cold (1.62 V, -40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay rows run
+at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V.
 
-.. include:: performance.rst
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Limit
+     - Unit
+   * - Delay IN to OUT, rising, 1 pF
+     - 0.72
+     - 1.70
+     - 6
+     - ns
+   * - Delay IN to OUT, falling, 1 pF
+     - 0.97
+     - 1.98
+     - 6
+     - ns
+   * - Skew, rise less fall delay
+     - 0.20
+     - 0.31
+     - 1.5
+     - ns
+   * - Settled pulse current over ten times IREF
+     - 0.962
+     - 1.077
+     - 0.7 to 1.3
+     -
+   * - Energy from VH less load charge, tt, VSSH 0 V
+     -
+     - 30.6
+     - 60
+     - uW/MHz
+   * - Static VH current, ff_hot, refresh paused
+     - 0.10
+     - 0.16
+     - 1
+     - uA
+   * - Wilson loop phase margin
+     - 84.3
+     - 85.7
+     - at least 45
+     - deg
+   * - Latch upsets, VSSH at 1 V/ns and 2 V/ns, 30 seeds at 1 V/ns
+     -
+     - 0
+     - 0
+     -
+   * - Start-up errors, VH ramps of 10 ns and 10 us, 30 seeds
+     -
+     - 0
+     - 0
+     -
+
+The slew benches also print the stress on the devices while VSSH ramps at 1 V/ns. The largest
+gate-drain voltage of a mirror output PMOS was 5.55 V (ss_cold), 5.94 V (tt) and 6.26 V (ff_hot),
+above its 5.5 V rating, which stays an open item. The peak drain junction current of the mirror
+into the n-well was 17 to 20 uA, the largest VGS of Q3 in the sinks 1.29 V, and no divider
+capacitor carried more than 2.67 V.
 
 Changes from the original design
 --------------------------------
