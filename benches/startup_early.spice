@@ -16,14 +16,14 @@ Vvh_stopped vh_stopped vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
 Vclk_stopped clk_stopped 0 0
 Xstopped vddl vssh vh_stopped in_source en_source clk_stopped in_stopped en_stopped clk_stopped_in out_stopped hsls_fixture
 
-.csparam tstop={tend} tmax={tmax} valid={tvalid} half_vh={vh/2} half_vdd={vdd/2}
+.csparam tstop={tend} check={tend-1n} tmax={tmax} valid={tvalid} half_vh={vh/2} half_vdd={vdd/2}
 .control
 set num_threads=1
 save v(out_early) v(out_stopped) v(xearly.xdut.rfs) v(vssh)
 tran 50p $&tstop 0 $&tmax
 meas tran last_refresh when v(xearly.xdut.rfs)=$&half_vdd rise=last
-meas tran early_out find v(out_early) at=$&tstop
-meas tran stopped_out find v(out_stopped) at=$&tstop
+meas tran early_out find v(out_early) at=$&check
+meas tran stopped_out find v(out_stopped) at=$&check
 let early_refreshed = last_refresh gt valid
 let early_wrong = early_out gt half_vh
 let stopped_high = stopped_out gt half_vh
