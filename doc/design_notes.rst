@@ -99,3 +99,13 @@ Time step at coincident edges
 With RFS and IN edges at the same instant, ngspice's default trapezoidal integration stopped with
 "timestep too small" at ss_cold and ss at 125 C in the block's own test decks. Those decks use
 method=gear.
+
+Time step of the 10 us benches
+------------------------------
+
+In early_us at ss_cold, with EN high through the 10 us ramp and CLK at 6.25 MHz, the sequencer's
+second strobe came one clock late and no refresh followed before the end of the run. The same deck
+with a 250 ps TMAX gives the strobe at 0.966 us, as the sequencer alone does, so the 4 ns TMAX lets
+ngspice step over a flip-flop's transition between slow clock edges. A bound on the step near clock
+edges that keeps the 10 us runs within the CI time is not made yet, and the case stands in the
+pending list.

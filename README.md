@@ -58,8 +58,9 @@ of 0 and 5 V. Every block is simulated from its schematic netlist; no layout is 
 
 The orders of power-up that the datasheet rules out are printed as the project's own stretch rows.
 With EN high through the VH ramp and CLK running, OUT was low with IN low at the end of every run.
-A refresh after VH was valid came in every run but the 10 us ramp at ss_cold, which ended one clock
-too early for it (the bench now runs longer). With CLK stopped, OUT stayed high with IN low at tt
+A refresh after VH was valid came in every run but the 10 us ramp at ss_cold, where the 4 ns time
+step of the bench put the simulated sequencer one clock late and no refresh came before the end. That
+run is not valid and stands in the pending list. With CLK stopped, OUT stayed high with IN low at tt
 and ss_cold, where the latch powered up set.
 
 ## Use
