@@ -1,6 +1,6 @@
 * orders that the datasheet rules out, printed only: VH ramps by {tramp} from {tstart} with EN
 * already high, once with CLK of period {period} running (early) and once with CLK stopped (stopped);
-* IN stays low, and the run lasts until a refresh after VH is valid
+* IN stays low, and {after} is chosen so that a refresh after VH is valid falls inside the run
 .param tvalid={tstart+tramp} tend={tvalid+after}
 
 Vvdd vddl 0 {vdd}
