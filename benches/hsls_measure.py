@@ -190,11 +190,18 @@ def mismatches(times, out, vh, windows):
     return count
 
 
+def wrong_at(times, out, vh, moment, level):
+    """Whether the first sample at or after moment disagrees with level, as mismatches reads it."""
+    value = next((value for when, value in zip(times, out) if when >= moment), out[-1])
+    return (value > vh / 2) != level
+
+
 def slew_figures(table, vdd, vh, start):
     """Upsets while IN is held, and input edges inside a ramp that OUT failed to follow.
 
-    The interval after an edge inside a ramp is judged from the end of that ramp, as a follow
-    and not as an upset."""
+    After an edge inside a ramp, OUT is first judged SETTLE after the end of that ramp: a wrong
+    state there is a miss of that edge, and every later change of state in the interval is an
+    upset, as in any other held interval."""
     times, out, in_edges, _ = signals(table, vdd, vh)
     in_edges = [edge for edge in in_edges if edge[0] >= start]
     moving = ramps(times, table["vssh"])
@@ -206,15 +213,17 @@ def slew_figures(table, vdd, vh, start):
             if begin <= moment <= end:
                 ramp_end[moment] = end
     initial = level_at(times, table["in"], start) > vdd / 2
-    windows = held_windows(times, in_edges, initial, start)
-    upsets = mismatches(times, out, vh, [window for window in windows if window[3] not in ramp_end])
-    failed = 0
-    for begin, end, level, opened in windows:
+    upsets = failed = 0
+    for begin, end, level, opened in held_windows(times, in_edges, initial, start):
         if opened in ramp_end:
-            check = (max(begin, ramp_end[opened] + SETTLE), end, level, opened)
-            if check[0] >= end:
+            begin = max(begin, ramp_end[opened] + SETTLE)
+            if begin >= end:
                 raise MeasureError("the next edge comes before an edge inside a ramp could settle")
-            failed += mismatches(times, out, vh, [check]) > 0
+            missed = wrong_at(times, out, vh, begin, level)
+            failed += missed
+            upsets += mismatches(times, out, vh, [(begin, end, level, opened)]) - missed
+        else:
+            upsets += mismatches(times, out, vh, [(begin, end, level, opened)])
     return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed}
 
 

@@ -10,6 +10,11 @@ Vin in_source 0 0
 
 Vvh_early vh_early vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
 Vclk_early clk_early 0 pulse(0 {vdd} 5n 0.1n 0.1n {period/2-0.1n} {period})
+
+* breakpoints 0.2 to 2 ns after every clock edge bound the step while the flip-flops switch;
+* with only the coarse step the counter lost a clock at ss and -40 C
+Vmark mark 0 pulse(0 1 5.2n 0.3n 0.5n 1n {period/2})
+Rmark mark 0 1k
 Xearly vddl vssh vh_early in_source en_source clk_early in_early en_early clk_early_in out_early hsls_fixture
 
 Vvh_stopped vh_stopped vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
@@ -21,11 +26,13 @@ Xstopped vddl vssh vh_stopped in_source en_source clk_stopped in_stopped en_stop
 set num_threads=1
 save v(out_early) v(out_stopped) v(xearly.xdut.rfs) v(vssh)
 tran 50p $&tstop 0 $&tmax
+meas tran second_strobe when v(xearly.xdut.rfs)=$&half_vdd rise=2
 meas tran last_refresh when v(xearly.xdut.rfs)=$&half_vdd rise=last
 meas tran early_out find v(out_early) at=$&check
 meas tran stopped_out find v(out_stopped) at=$&check
+let second_strobe_ns = second_strobe*1e9
 let early_refreshed = last_refresh gt valid
 let early_wrong = early_out gt half_vh
 let stopped_high = stopped_out gt half_vh
-print early_refreshed early_wrong stopped_high
+print second_strobe_ns early_refreshed early_wrong stopped_high
 .endc

@@ -20,8 +20,8 @@ module hsls_seq (
       en_sync <= en_meta;
     end
 
-  // INIT is raised one clock ahead of the first strobe and dropped one clock after it, so the
-  // pulse generator never sees the strobe's edge without INIT around it.
+  // INIT rises one clock ahead of the first strobe and falls on the same edge as that strobe,
+  // so the strobe's rising edge always finds INIT settled high.
   always_ff @(posedge clk or negedge en)
     if (!en) begin
       count <= '0;

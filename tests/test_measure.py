@@ -124,6 +124,18 @@ def test_slew_edge_inside_a_ramp():
     assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 1, 0)
 
 
+def test_slew_counts_an_upset_after_an_edge_inside_a_ramp():
+    times = steps(200e-9)
+    # an edge inside the first ramp is followed, then OUT flips back during the second ramp
+    vssh = [rise + fall - 5.0 for rise, fall in zip(ramp(times, 50e-9, 1e9), ramp(times, 120e-9, 1e9, rise=False))]
+    upset = table(times, [20e-9, 52e-9], [22e-9, 55e-9, 123e-9], vssh=vssh)
+    figures = measure.slew_figures(upset, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 0, 1)
+    held = table(times, [20e-9, 52e-9], [22e-9, 55e-9], vssh=vssh)
+    figures = measure.slew_figures(held, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 0, 0)
+
+
 def test_function_counts_late_edges():
     times = steps(200e-9)
     ins = [20e-9, 45e-9, 70e-9, 95e-9]
