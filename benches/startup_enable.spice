@@ -1,14 +1,14 @@
 * VH ramps by {tramp} from {tstart}, CLK runs from {tclock}, EN rises after VH is valid, IN rises,
 * then EN falls and rises again with IN high
-.param tvalid={tstart+tramp} tend={tvalid+350n}
+.param tvalid={tstart+tramp} tend={tvalid+240n}
 
 Vvdd vddl 0 {vdd}
 Vvssh vssh 0 0
 Vvh vh vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
 Vclk clk_source 0 pulse(0 {vdd} {tclock} 0.1n 0.1n 4.9n 10n)
-Ven en_source 0 pwl(0 0 {tvalid+30n} 0 {tvalid+30.1n} {vdd} {tvalid+200n} {vdd} {tvalid+200.1n} 0
-+ {tvalid+230n} 0 {tvalid+230.1n} {vdd})
-Vin in_source 0 pwl(0 0 {tvalid+150n} 0 {tvalid+150.1n} {vdd})
+Ven en_source 0 pwl(0 0 {tvalid+30n} 0 {tvalid+30.1n} {vdd} {tvalid+140n} {vdd} {tvalid+140.1n} 0
++ {tvalid+160n} 0 {tvalid+160.1n} {vdd})
+Vin in_source 0 pwl(0 0 {tvalid+120n} 0 {tvalid+120.1n} {vdd})
 
 Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
 
