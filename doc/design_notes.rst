@@ -104,8 +104,10 @@ Time step of the 10 us benches
 ------------------------------
 
 In early_us at ss_cold, with EN high through the 10 us ramp and CLK at 6.25 MHz, the sequencer's
-second strobe came one clock late and no refresh followed before the end of the run. The same deck
-with a 250 ps TMAX gives the strobe at 0.966 us, as the sequencer alone does, so the 4 ns TMAX lets
-ngspice step over a flip-flop's transition between slow clock edges. A bound on the step near clock
-edges that keeps the 10 us runs within the CI time is not made yet, and the case stands in the
-pending list.
+second strobe came one clock late (1.126 us) and no refresh followed before the end of the run.
+The sequencer alone with its kit cells did the same with a 4 ns TMAX and gave 0.966 us, as the RTL
+does, with 250 ps, so one flip-flop of the counter lost a clock to the coarse step. Gear
+integration and trtol=1 also gave 0.966 us in the sequencer alone. The benches instead get a
+marker source that puts breakpoints 0.2 to 2 ns after every clock edge, which bounds the step
+where the flip-flops switch and nowhere else. The second strobe comes at
+966 ns at ss_cold, and the run took 5 minutes.

@@ -140,3 +140,68 @@ held, with the fix that the design carries and the bench or run that covers it.
      - The datasheet requires EN to stay high and CLK to run for at least seven clock cycles
        after EN rises, until the second strobe.
      - datasheet rule; the sequencer bench is not built yet
+
+Review of the first build
+-------------------------
+
+The first build was read cell by cell and bench by bench, with short simulations at one corner
+each and a scan of every device's terminal voltages in a slew deck with gear integration.
+Function held in every case tried. The faults found are device stress and four flaws of the
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - On a falling VSSH ramp at ff_hot, D and DX rise 0.5 to 0.75 V above VH through the diode
+       drain junctions while the latch nodes, SN and RN sit at VSSH. The ratio-6 outputs of the
+       mirror see 6.26 to 6.29 V from gate to drain and 5.71 V from drain to source, the ratio-1
+       outputs 5.87 to 5.89 V, against 5.5 V.
+     - serious
+     - Each output group drives its node through a PMOS cascode on the floating mid-rail VM
+       (hsls_vmid), and long weak PMOS gated by VM return D and DX to VH after a ramp.
+     - stress rows at every corner
+   * - The first set or reset after a falling ramp drags Q about 0.2 V below VSSH and lifts QB
+       0.2 V above VH, through the gate-drain capacitance of output PMOS that are still off: 5.69
+       to 5.72 V on the latch and on the buffer's first stage.
+     - serious
+     - The returns start every pulse with D at VH, and the cascodes keep the swing of D off the
+       latch nodes.
+     - stress bench, the first edge after each falling ramp
+   * - The inner nodes of the strobe-reset NAND3 in the pulse generator float while set_b falls
+       and are kicked to -0.46 V, so one device sees 2.43 V from drain to source at ff_hot; about
+       twenty other thin-oxide devices see 2.02 to 2.17 V from coupling above VDDL.
+     - serious
+     - See the pulse generator notes in the design notes.
+     - stress_thin_oxide row, at most 50 mV above VDDL
+   * - The drain junction current of the mirror on a falling ramp is the emitter current of the
+       deep n-well's parasitic PNP, 16 to 20 uA at 1 V/ns and 1.2 mA at 50 V/ns.
+     - serious
+     - The returns lower it, and the drawn core has an n+ ring at VH and a p+ ring at VSSH between
+       every p+ region on D or DX and the latch p-well.
+     - junction figure of the pulse bench's ramp, and the rings of the drawn core
+   * - In the slew benches the rise with IN held low lay inside the interval opened by an edge
+       inside the previous ramp, so an upset there counted only as a missed ramp edge, which no
+       row reads.
+     - serious
+     - After an edge inside a ramp, OUT is judged once for the follow and every later change of
+       state counts as an upset.
+     - slew rows, and a short test of the measurement
+   * - The Wilson bench loaded the sink with a 10/1 diode, not with the mirror it drives.
+     - minor
+     - The bench loads the sink with the floating mirror at VH.
+     - wilson_phase_margin row
+   * - The wire loads of SETG, RSTG and REPG were counted twice, at the top level and in the
+       pulse generator.
+     - minor
+     - They are counted once, at the top level, because those wires run outside the drawn core.
+     - every whole-circuit bench
+   * - The 10 us early start-up bench was not valid at ss_cold. With a 4 ns step the simulated
+       counter lost one clock and sent the second strobe at 1.126 us in place of 0.966 us.
+     - minor
+     - Breakpoints 0.2 to 2 ns after every clock edge bound the step while the flip-flops switch.
+     - early_us prints the second strobe's time (966 ns at ss_cold, as the RTL gives)
