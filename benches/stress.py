@@ -5,7 +5,8 @@ The deck writes ngspice's logical listing (each line of the deck under its subci
 expanded listing (every element of the flattened circuit, with the number of the line it came
 from) and a binary raw file of every node. Each element is classed by the kit subcircuit that
 holds the line it came from, so every MOS and MIM capacitor of the netlist is judged, whatever
-the instance names (schematic or extracted).
+the instance names (schematic or extracted). Only the devices under the instance path given as
+the argument are judged (the IP itself, not the bench's drivers).
 
 Ratings are those of the SkyWater SKY130 PDK documentation, Device Details: the 5.0V/10.5V NMOS
 and PMOS FETs (gate 5.5 V, drain 10.5 V on the drain-extended NMOS), the 1.8V FETs (1.95 V, held
@@ -68,14 +69,16 @@ def owners(deck):
     return owner
 
 
-def devices(expanded, owner):
-    """Rated devices of the flattened circuit: (name, class, terminal nodes)."""
+def devices(expanded, owner, scope):
+    """Rated devices of the flattened circuit under the instance path scope: (name, class, nodes)."""
     found = []
     for number, text in expanded:
         words = text.split()
         if not words or words[0].startswith((".", "*")):
             continue
         name = words[0].lower()
+        if not name.split(".", 1)[-1].startswith(scope + "."):
+            continue
         holder = owner.get(number)
         if holder in THICK:
             if name[0] != "m" or len(words) < 6:
@@ -96,7 +99,7 @@ def devices(expanded, owner):
         elif name[0] == "m":
             raise StressError(f"{name}: a MOS outside the kit's device subcircuits")
     if not found:
-        raise StressError("the expanded listing holds no rated device")
+        raise StressError(f"the expanded listing holds no rated device under {scope}")
     return found
 
 
@@ -189,11 +192,14 @@ def figures(worst, vddl):
             "mim_v": worst["mim"][0]}
 
 
-def main():
+def main(argv):
+    if len(argv) != 2 or not argv[1]:
+        print("usage: stress.py INSTANCE_PATH", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         owner = owners(listed_lines(folder / "stress_deck.txt"))
-        found = devices(listed_lines(folder / "stress_listing.txt"), owner)
+        found = devices(listed_lines(folder / "stress_listing.txt"), owner, argv[1].lower())
         time, voltages = read_raw(folder / "stress.raw")
         if "vddl" not in voltages:
             raise StressError("node vddl is not in the raw file")
@@ -213,4 +219,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

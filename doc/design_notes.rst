@@ -93,6 +93,42 @@ node, which undershot to -0.43 V and put 2.4 V across thin-oxide devices of the 
 The NOR now holds on a copy of the bottom plate delayed by two inverters, and the undershoot is
 -0.13 V.
 
+Pulse generator stress
+----------------------
+
+A scan of every device in the first cut found the inner nodes of the strobe-reset NAND3 floating
+on each rising edge of IN. set_b and the strobe-reset term fell together while the strobe was
+low, both inner nodes were kicked to -0.55 V, and the top device saw 2.51 V at ff, -40 C. Other
+stacks did the same (-0.33 V and +2.31 V). Every inner node of a NAND or NOR stack now has a
+keeper for each input below it, and the complex gates for set_b and reset_b are split into plain
+NAND and NOR gates, which take keepers without a DC fight.
+
+The first keepers held each node only through the input just below it. The middle node of a
+three-high stack was then reached only through an NMOS, and a rising gate lifted it to 2.60 V. A
+keeper for every input below cured it. In the setg_active NAND, set_b sat at the output end and
+rose at every pulse end while the node was held at VDDL, which lifted the node to 2.12 V. In every
+stack the input that rises last now sits at the output end.
+
+The falling top plate pulled the switch gate setg_off to -0.16 V through the 10 um switch and put
+2.14 V on the thin-oxide NOR that drove it, and REPG did the same to the request node through the
+cancel transistor. The switch gates are now driven by g5v0d10v5 inverters, fed by thin-oxide
+NANDs whose outputs also serve the logic, and the cancel gate has its own strong inverter. The
+slower inverter then closed the switch after the bottom plate had started to rise, the precharge
+switch drained the top plate, and SETG reached 3.21 V in place of 3.36 V at ff, -40 C. A lag pair
+of inverters ahead of the bottom plate's driver holds the plate until the switch has closed, for
+0.1 to 0.24 ns of delay. With a 6 um thick-oxide pull-up the switch opened slowly, SETG sat about
+1.5 V above VSS after the bottom plate fell, Q3 left saturation inside the measurement window and
+the pulse ratio fell to 0.87 at ss_cold. A 12 um pull-up gives 0.94. The wider setg_active NAND
+coupled into its 0.5/1 um driver, which went to 2.21 V, so that driver and the ramp sense inverters
+are 1/2 um.
+
+These three rounds brought the worst thin-oxide pair in the pulse generator from 0.45 to 0.53 V
+above VDDL down to 0.10 to 0.16 V in the stress bench. What remains is the gate-drain overshoot of
+ordinary static gates while their inputs switch, and no node floats or couples from a plate any
+more. A chain of inverters at fan-out 4 in the same models, run outside the project's benches,
+overshot VDDL by 58 to 86 mV at ss_cold, so the 50 mV criterion is not met by plain logic at these
+edge rates without loading every fast node. The stress_thin_oxide row stays open with its figure.
+
 Time step at coincident edges
 -----------------------------
 

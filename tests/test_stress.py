@@ -36,14 +36,15 @@ DECK = """\tstress case
 
 def expanded(order=("p1", "p2")):
     lines = {
-        "p1": "    11 : m.x1.xp.msky130_fd_pr__pfet_g5v0d10v5 q1 d1 vh vh x1.xp:model l= 5e-07 w= 3e-06",
-        "p2": "    11 : m.x2.xp.msky130_fd_pr__pfet_g5v0d10v5 q2 d2 vh vh x2.xp:model l= 5e-07 w= 3e-06",
+        "p1": "    11 : m.xdut.x1.xp.msky130_fd_pr__pfet_g5v0d10v5 q1 d1 vh vh x1.xp:model l= 5e-07 w= 3e-06",
+        "p2": "    11 : m.xdut.x2.xp.msky130_fd_pr__pfet_g5v0d10v5 q2 d2 vh vh x2.xp:model l= 5e-07 w= 3e-06",
     }
     return "\n".join(["\tstress case", "", "     1 : stress case"] + [lines[name] for name in order] + [
-        "    21 : m.xn.msky130_fd_pr__nfet_g5v0d10v5 dn vb 0 0 xn:model l= 5e-07 w= 1e-06",
-        "    31 : m.xt.msky130_fd_pr__nfet_01v8 t vddl 0 0 xt:model l= 1.5e-07 w= 1e-06",
-        "    41 : c.xc.c1 vh cm c= 8e-13",
-        "    52 : c.x1.cw d1 vssh 2f",
+        "    21 : m.xdut.xn.msky130_fd_pr__nfet_g5v0d10v5 dn vb 0 0 xn:model l= 5e-07 w= 1e-06",
+        "    31 : m.xdut.xt.msky130_fd_pr__nfet_01v8 t vddl 0 0 xt:model l= 1.5e-07 w= 1e-06",
+        "    41 : c.xdut.xc.c1 vh cm c= 8e-13",
+        "    52 : c.xdut.x1.cw d1 vssh 2f",
+        "    31 : m.xdriver.msky130_fd_pr__nfet_01v8 drive vddl 0 0 xdriver:model l= 1.5e-07 w= 1e-06",
         "    60 : vvddl vddl 0 1.8",
         "    61 : .end",
     ]) + "\n"
@@ -62,6 +63,7 @@ WAVES = {
     "dn": [9.0, 9.0, 9.0, 9.0, 9.5],   # drain-extended drain, 9.5 V at 4 ns
     "t": [0.0, 1.8, 1.9, 1.8, 0.0],    # 1.9 V across a thin-oxide device at 2 ns
     "cm": [1.0, 1.0, 0.5, 1.0, 1.0],   # 4.5 V across the capacitor at 2 ns
+    "drive": [0.0, 2.5, 0.0, 0.0, 0.0],  # a bench driver outside the instance path, not judged
 }
 
 
@@ -84,7 +86,7 @@ def case(folder, order=("p1", "p2"), **raw):
 
 def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
+    return subprocess.run([sys.executable, str(SCRIPT), "xdut"], capture_output=True, text=True, env=environment)
 
 
 def printed(output):
@@ -105,7 +107,7 @@ def test_known_answer(tmp_path):
     assert values["nfet_ds_v"] == pytest.approx(9.5)
     assert values["thin_over_vddl_mv"] == pytest.approx(100.0)
     assert values["mim_v"] == pytest.approx(4.5)
-    assert "gd of m.x1.xp.msky130_fd_pr__pfet_g5v0d10v5 at 2.00 ns" in result.stdout
+    assert "gd of m.xdut.x1.xp.msky130_fd_pr__pfet_g5v0d10v5 at 2.00 ns" in result.stdout
 
 
 @pytest.mark.parametrize("order", [("p1", "p2"), ("p2", "p1")])
@@ -114,14 +116,14 @@ def test_worst_device_in_either_order(tmp_path, order):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout)["g5v0d10v5_gate_v"] == pytest.approx(6.0)
-    assert "of m.x1.xp." in result.stdout and "gd of m.x2.xp." not in result.stdout
+    assert "of m.xdut.x1.xp." in result.stdout and "gd of m.xdut.x2.xp." not in result.stdout
 
 
 def test_wire_capacitor_is_not_rated(tmp_path):
     case(tmp_path)
     owner = stress.owners(stress.listed_lines(tmp_path / "stress_deck.txt"))
-    found = stress.devices(stress.listed_lines(tmp_path / "stress_listing.txt"), owner)
-    assert [name for name, kind, _ in found if kind == "mim"] == ["c.xc.c1"]
+    found = stress.devices(stress.listed_lines(tmp_path / "stress_listing.txt"), owner, "xdut")
+    assert [name for name, kind, _ in found if kind == "mim"] == ["c.xdut.xc.c1"]
     assert len(found) == 5
 
 
@@ -129,6 +131,13 @@ def test_thin_oxide_below_vddl_reads_zero():
     worst = {"gate": (5.0, "a", "gd", 0.0), "nfet_ds": (9.0, "b", "ds", 0.0), "pfet_ds": (5.0, "c", "ds", 0.0),
              "thin": (1.7, "d", "gs", 0.0), "mim": (2.0, "e", "ab", 0.0)}
     assert stress.figures(worst, 1.8)["thin_over_vddl_mv"] == 0.0
+
+
+def test_nothing_under_the_instance_path_fails(tmp_path):
+    case(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT), "xnokit"], capture_output=True, text=True, env=environment)
+    assert result.returncode != 0 and "no rated device under xnokit" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing_raw", "truncated_raw", "missing_node", "garbled_listing",
