@@ -1,6 +1,7 @@
 hsls pulse current, the set and reset sinks with their bias, mirror and latch load
 .include ../cells/hsls_pulsegen.spice
 .include ../cells/hsls_vbias.spice
+.include ../cells/hsls_vmid.spice
 .include ../cells/hsls_sink.spice
 .include ../cells/hsls_mirror.spice
 .include ../cells/hsls_latch.spice
@@ -27,7 +28,8 @@ Xreset vddl 0 pb rstg vb dr_sink hsls_sink
 Vdr dr_sink dr 0
 Xreplica vddl 0 pb repg vb dx hsls_sink
 
-Xmirror vh ds dr dx q sn qb rn hsls_mirror
+Xmid vh vssh vm hsls_vmid
+Xmirror vh vm ds dr dx q sn qb rn hsls_mirror
 Xlatch vh vssh q qb sn rn hsls_latch
 Xbuffer vh vssh q qb out hsls_buffer
 Cload out vssh 1p
