@@ -26,6 +26,11 @@ Xpull_reset_4 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 Xpull_reset_5 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_reset_6 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* node capacitors
+* about 100 fF on each node absorbs the charge that the pull-down gates and the buffer couple in at a flip
+Xcap_q VSSH Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcap_qb VSSH QB VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * wire loads
 Cw_q Q VSSH 3f
 Cw_qb QB VSSH 3f
