@@ -7,7 +7,7 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS = $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist sim test signoff pending check clean tools
+.PHONY: all netlist layout layout_png sim test signoff pending check clean tools
 
 all: netlist
 
@@ -28,6 +28,23 @@ build/rtl/hsls_seq.spice: rtl/hsls_seq.sv scripts/synth_seq.tcl scripts/seq_spic
 	SEQ_LIB=$(SEQ_LIB) TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c scripts/synth_seq.tcl
 	mv build/rtl/hsls_seq.json.part build/rtl/hsls_seq.json
 	$(PYTHON) scripts/seq_spice.py build/rtl/hsls_seq.json $(SEQ_CELLS) $@ clk,en,rfs,init
+
+# drawn core, from the kit's device generators
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/hsls_core.gds
+
+build/layout/hsls_core.gds: layout/hsls_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hsls_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -5 build/layout/magic.log >&2; exit 1; }
+	test -s $@
+
+layout_png: doc/hsls_core_layout.png
+
+doc/hsls_core_layout.png: build/layout/hsls_core.gds scripts/layout_png.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@ --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # whole circuit at typical, figures printed
 sim: netlist

@@ -1,22 +1,18 @@
 .include hsls_vbias.spice
+.include hsls_vmid.spice
 .include hsls_sink.spice
 .include hsls_mirror.spice
 .include hsls_latch.spice
 
 .subckt hsls_core VDDL VSS VH VSSH PB SETG RSTG REPG Q QB
 Xbias VH VSS VB hsls_vbias
+Xmid VH VSSH VM hsls_vmid
 
 * sinks, the replica on the axis
 Xset VDDL VSS PB SETG VB DS hsls_sink
 Xreset VDDL VSS PB RSTG VB DR hsls_sink
 Xreplica VDDL VSS PB REPG VB DX hsls_sink
 
-Xmirror VH DS DR DX Q SN QB RN hsls_mirror
+Xmirror VH VM DS DR DX Q SN QB RN hsls_mirror
 Xlatch VH VSSH Q QB SN RN hsls_latch
-
-* drain wires from the substrate into the deep n-well
-Cds DS VSS 8f
-Cdr DR VSS 8f
-Cdx DX VSS 8f
-Cvb VB VSS 5f
 .ends

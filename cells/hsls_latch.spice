@@ -25,8 +25,4 @@ Xpull_reset_3 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 Xpull_reset_4 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_reset_5 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_reset_6 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cw_q Q VSSH 3f
-Cw_qb QB VSSH 3f
 .ends hsls_latch

@@ -44,13 +44,4 @@ XSW z hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * slow pull-down holds the clamp until the surge has lifted m
 XI1 hold G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2 hold G VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cwa a VSS 2f
-Cwx x VSS 1f
-Cwm m VSS 3f
-Cws s VSS 3f
-Cwc c VSS 2f
-Cwhold hold VSS 1f
-CwD D VSS 5f
 .ends hsls_sink

@@ -20,9 +20,4 @@ XD9 tl tl l2 l2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 XD10 l3 l3 tl tl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD11 l4 l4 l3 l3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD12 VSS VSS l4 l4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cw_tu tu VSS 2f
-Cw_tl tl VSS 2f
-Cw_VB VB VSS 5f
 .ends hsls_vbias
