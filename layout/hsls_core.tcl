@@ -10,7 +10,6 @@ set vmid_cap {20 20}
 set vmid_lower_caps 2
 set vmid_diode {0.42 8}
 set vmid_upper 3
-set vmid_lower 2
 
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $build/cells
@@ -280,10 +279,10 @@ proc sink {p drain} {
 
 # floating mirror and latch, one half; the set half is drawn with mx = -1, x counted outward from the axis
 # rows from the bottom: mirror diodes and outputs, returns, cascodes and the latch pmos,
-# then the VH and VSSH rings, the latch nmos in its p-well, and the vmid pmos above
-# own: the net that this half's side drives (Q for set), other: the opposite latch node,
-# near: this half's pull-down diode net (SN for set), far: the one this half's latch devices take (RN for set)
-proc half {p d own other near far lane} {
+# then the VH and VSSH rings and the latch nmos in its p-well; each half holds one of the two vmid nmos diodes.
+# the nets that cross the axis (Q, QB, SN, RN) rise on m3 next to it, and lane keeps the two halves'
+# crossing tracks apart
+proc half {p d lane} {
     global k unit cascode return_device
     set back [expr {1 - $lane}]
 
@@ -313,6 +312,10 @@ proc half {p d own other near far lane} {
         vssh 30.5 [list 23.6 {} 24.6 {} 34.0 {}]]
     riser 1.2 [list 13.2 25.2 [expr {20.6 + 0.6 * $back}] [expr {31.8 + 0.6 * $back}]]
     riser 0.4 [list 13.8 [expr {25.8 + 0.6 * $back}] [expr {30.6 + 0.6 * $back}]]
+
+    # both halves' risers run to the same height, so Q and QB (and SN and RN) carry equal m3
+    b m3 0.99 32.0 1.41 32.65
+    b m3 0.19 30.8 0.61 31.45
     net 13.2 [list $p.cascode.d $p.p.d 1.2]
     net 13.8 [list $p.cascode_pull.d 0.4]
     net 25.2 [list $p.n.d $p.lpull.d 1.2]
@@ -392,9 +395,9 @@ proc floating {} {
     }
 
     set ::mx -1
-    half set ds q qb sn rn 0
+    half set ds 0
     set ::mx 1
-    half reset dr qb q rn sn 1
+    half reset dr 1
     center
 
     # vmid capacitors over the substrate above the well: the upper one on the left, VM above, VH and VSSH below

@@ -10,9 +10,8 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--layers", required=True, help="KLayout layer properties (.lyp)")
-    parser.add_argument("--width", type=int, default=900)
-    parser.add_argument("--height", type=int, default=700)
-    parser.add_argument("--window", help="x1,y1,x2,y2 in um, default the whole cell")
+    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--height", type=int, default=800)
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -21,11 +20,7 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(args.layers)
     view.max_hier()
-    if args.window:
-        x1, y1, x2, y2 = (float(v) for v in args.window.split(","))
-        view.zoom_box(lay.DBox(x1, y1, x2, y2) if hasattr(lay, "DBox") else None)
-    else:
-        view.zoom_fit()
+    view.zoom_fit()
     view.save_image(args.png, args.width, args.height)
 
 
