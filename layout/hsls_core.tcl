@@ -137,7 +137,9 @@ proc row {x y gap devices} {
 }
 
 proc copies {name count} {
-    concat {*}[lmap i [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 [expr {$count - 1}]] {list ${name}_$i}]
+    set names {}
+    for {set i 1} {$i <= $count} {incr i} {lappend names ${name}_$i}
+    return $names
 }
 
 # gate tied to the first drain strip in metal 1
@@ -255,25 +257,23 @@ proc sink {p drain} {
     mos $p.i2 pfet_g5v0d10v5 2 0.5 1 11.8 38
     tap $p.tw5 mvn 13.9 37.2 38.8
 
-    set r 33.2
-    foreach {name tracks} [list \
-        vss   [list 1.0 [list $p.q2.s $p.q1.s $p.ts1 $p.ts2] 31.6 [list $p.sw.s $p.i1.s $p.tm1 $p.tm2]] \
-        m     [list 1.6 $p.q2.d 13.2 [list $p.q2.g $p.q1.g] 16.4 [list $p.q3_*.s $p.tm]] \
-        x     [list 2.2 $p.q1.d 15.8 [list $p.q4.s $p.tx]] \
-        y     [list 2.8 $p.r1.d 13.8 $p.r1.g 17.6 [list $p.r4.s $p.ty]] \
-        z     [list 3.4 $p.r1.s 30.4 $p.sw.d] \
-        a     [list 15.2 [list $p.p1.d $p.q4.d $p.r4.d] 27.2 [list $p.q4.g $p.q3_*.g $p.r4.g]] \
-        s     [list 17.0 $p.q3_*.d 29.8 $p.n1.s] \
-        hold  [list 31.0 [list $p.i1.d $p.i2.d] 45.6 $p.sw.g] \
-        g     [list 45.0 [list $p.n1.g $p.i1.g $p.i2.g]] \
-        c     [list 29.2 [list $p.n2.s $p.n1.d]] \
-        vddl  [list 14.6 [list $p.p1.s $p.tw1 $p.tw2 $p.tw3 $p.tw4] 28.5 [list $p.i2.s $p.tw5]] \
-        pb    [list 27.8 $p.p1.g] \
-        vb    [list 44.4 $p.n2.g]] {
+    # each riser sits beside its own devices, to keep the Wilson nodes short
+    foreach {name r tracks} [list \
+        vss   0.0  [list 1.0 [list $p.q2.s $p.q1.s $p.ts1 $p.ts2] 31.6 [list $p.sw.s $p.i1.s $p.tm1 $p.tm2]] \
+        hold  9.4  [list 31.0 [list $p.i1.d $p.i2.d] 45.6 $p.sw.g] \
+        x     10.2 [list 2.2 $p.q1.d 15.8 [list $p.q4.s $p.tx]] \
+        vddl  11.6 [list 14.6 [list $p.p1.s $p.tw1 $p.tw2 $p.tw3 $p.tw4] 28.5 [list $p.i2.s $p.tw5]] \
+        m     12.5 [list 1.6 $p.q2.d 13.2 [list $p.q2.g $p.q1.g] 16.4 [list $p.q3_*.s $p.tm]] \
+        y     13.3 [list 2.8 $p.r1.d 13.8 $p.r1.g 17.6 [list $p.r4.s $p.ty]] \
+        z     14.1 [list 3.4 $p.r1.s 30.4 $p.sw.d] \
+        a     14.9 [list 15.2 [list $p.p1.d $p.q4.d $p.r4.d] 27.2 [list $p.q4.g $p.q3_*.g $p.r4.g]] \
+        s     15.7 [list 17.0 $p.q3_*.d 29.8 $p.n1.s]] {
         nets [list $name $r $tracks]
-        set ::R($p.$name) $r
-        set r [expr {$r + 0.8}]
     }
+    net 45.0 [list $p.n1.g $p.i1.g $p.i2.g]
+    net 29.2 [list $p.n2.s $p.n1.d]
+    net 27.8 $p.p1.g
+    net 44.4 $p.n2.g
     net 32.2 [list $p.n2.d $drain]
 }
 
@@ -323,7 +323,6 @@ proc half {p d lane} {
     net [expr {31.8 + 0.6 * $lane}] [list $p.n.g -1.2]
     net [expr {25.8 + 0.6 * $lane}] [list $p.ldiode.d -0.4]
     net [expr {30.6 + 0.6 * $lane}] [list $p.ldiode.g $p.lpull.g -0.4]
-    set ::R($p) [list $d 26.5 vh 27.3 out 28.1 pull 28.9 vm 29.7 vssh 30.5]
 }
 
 # parts on the axis, and the tracks that both halves share
@@ -349,11 +348,13 @@ proc center {} {
         if {$i > 1} {net 37.4 [list upper_[expr {$i - 1}].d upper_$i.s]}
     }
 
-    net 0.5 [list replica.d 0]
+
     net 2.9 [list well_low_* replica.s set.clamp.s set.diode.s set.out.s set.pull.s reset.clamp.s reset.diode.s reset.out.s reset.pull.s -27.3 27.3]
     net 7.8 [list replica.g set.clamp.g reset.clamp.g 0]
     net 9.1 [list return_replica.s set.return.d reset.return.d -27.3 27.3]
-    net 9.7 [list return_replica.d 0]
+    # DX runs as far as DS and DR, so that a ramp draws the same displacement current from all three
+    net 0.5 [list replica.d -20 20]
+    net 9.7 [list return_replica.d -17 17]
     net 12.0 [list return_replica.g set.return.g reset.return.g -29.7 29.7]
     net 12.6 [list well_high_* -27.3 27.3]
     net 20.0 [list set.cascode.g set.cascode_pull.g reset.cascode.g reset.cascode_pull.g -29.7 29.7]
@@ -490,7 +491,7 @@ proc vbias {} {
 
 # core
 proc core {} {
-    global ox oy mx R vss_tab
+    global ox oy mx T vss_tab
     set oy -4
     vbias
     set ox 0; set oy 0; set mx 1
@@ -528,6 +529,7 @@ proc core {} {
         via2 $x 32.2; via2 $x 58.3
     }
     riser 0 [list 32.2 56.5 63.8 65.7]
+    paint_at m2 0 32.0 22.0 32.4
 
     # VH down to the divider
     paint_at m4 -78.8 -19.0 -78.2 59.2
@@ -540,9 +542,9 @@ proc core {} {
     pin VH metal4 -50.0 58.9
     pin VSSH metal3 -30.5 80.6
     pin PB metal2 -71.0 27.8
-    pin SETG metal2 [expr {-71.5 + $R(set.g)}] 45.0
-    pin RSTG metal2 [expr {71.5 - $R(reset.g)}] 45.0
-    pin REPG metal2 [expr {-23 + $R(replica.g)}] 45.0
+    pin SETG metal2 [lindex $T(set.n1.g) 0 0] 45.0
+    pin RSTG metal2 [lindex $T(reset.n1.g) 0 0] 45.0
+    pin REPG metal2 [lindex $T(replica.n1.g) 0 0] 45.0
     pin Q metal3 -1.2 70.0
     pin QB metal3 1.2 70.0
 }
