@@ -478,15 +478,19 @@ proc vbias {} {
         via3 [gx $t] [gy -1.0]
         via2 [gx $t] [gy -1.0]
     }
-    set ::vb_tap [lindex $taps 1]
 
-    # VH from the left on m4, VSS down to the ring, VB below the caps
+    # VH from the left on m4, VSS down to the ring
     b m4 -78.8 [expr {$cy - 1}] [expr {[lindex $caps 0 0 0] + 1}] [expr {$cy + 1}]
     set strip [lindex $caps 3 1]
     b m4 [expr {[lindex $strip 0] - 0.08}] -26.5 [expr {[lindex $strip 2] + 0.08}] [expr {[lindex $strip 1] + 1}]
     set ::vss_tab [expr {([lindex $strip 0] + [lindex $strip 2]) / 2}]
-    b m4 [expr {$::vb_tap - 0.3}] -25.5 [expr {$::vb_tap + 0.3}] $cy
-    b m4 -80.8 -25.5 [expr {$::vb_tap + 0.3}] -24.9
+
+    # VB straight up the axis to the cascode gates
+    set x [lindex $taps 1]
+    b m4 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 48.7
+    b m4 [expr {$x - 0.3}] 48.1 3.3 48.7
+    via3 [gx 3.0] [gy 48.4]
+    via2 [gx 3.0] [gy 48.4]
 }
 
 # core
@@ -506,9 +510,7 @@ proc core {} {
         via1 -77 $y; via1 77 $y
     }
     foreach y {14.6 27.8} {paint_at m2 -71.5 [expr {$y - 0.2}] 71.5 [expr {$y + 0.2}]}
-    paint_at m2 -80.8 44.2 71.5 44.6
-    via2 -80.5 44.4; via3 -80.5 44.4
-    paint_at m4 -80.8 -29.5 -80.2 44.7
+    paint_at m2 -71.5 44.2 71.5 44.6
 
     # substrate ring round the sinks and the divider, and the VSS strap to the floating ring
     ring p -77 -30.5 77 47.0 0.35
