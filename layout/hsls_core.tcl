@@ -10,6 +10,9 @@ set vmid_cap {20 20}
 set vmid_lower_caps 2
 set vmid_diode {0.42 8}
 set vmid_upper 3
+# w l of the MOS capacitor on each latch node and of the MIM from each side's pull to its out node, {} for none
+set node_cap {}
+set charge_cap {}
 
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $build/cells
@@ -30,6 +33,7 @@ proc paint_at {layer x1 y1 x2 y2} {
 }
 
 proc gx {x} {expr {$::ox + $::mx * $x}}
+proc up {y} {expr {$y + $::lift}}
 proc gy {y} {expr {$::oy + $y}}
 
 proc b {layer x1 y1 x2 y2} {paint_at $layer [gx $x1] [gy $y1] [gx $x2] [gy $y2]}
@@ -305,16 +309,16 @@ proc half {p d lane} {
 
     nets [list \
         $d 26.5 [list 2.3 [list $p.diode.d $p.clamp.d] 8.4 [list $p.diode.g $p.out.g $p.pull.g $p.return.s]] \
-        vh 27.3 [list 2.9 {} 9.1 {} 12.6 $p.p.s 22.1 {} 35.5 {} 36.2 {} 41.5 {}] \
+        vh 27.3 [list 2.9 {} 9.1 {} 12.6 $p.p.s 22.1 {} [up 35.5] {} [up 36.2] {} [up 41.5] {}] \
         out 28.1 [list 1.1 $p.out.d 14.4 $p.cascode.s] \
         pull 28.9 [list 1.7 $p.pull.d 15.0 $p.cascode_pull.s] \
-        vm 29.7 [list 12.0 {} 20.0 {} 27.6 {} 36.8 {}] \
-        vssh 30.5 [list 23.6 {} 24.6 {} 34.0 {}]]
+        vm 29.7 [list 12.0 {} 20.0 {} 27.6 {} [up 36.8] {}] \
+        vssh 30.5 [list 23.6 {} 24.6 {} [up 34.0] {}]]
     riser 1.2 [list 13.2 25.2 [expr {20.6 + 0.6 * $back}] [expr {31.8 + 0.6 * $back}]]
     riser 0.4 [list 13.8 [expr {25.8 + 0.6 * $back}] [expr {30.6 + 0.6 * $back}]]
 
     # both halves' risers run to the same height, so Q and QB (and SN and RN) carry equal m3
-    b m3 0.99 32.0 1.41 32.65
+    b m3 0.99 32.0 1.41 [up 32.65]
     b m3 0.19 30.8 0.61 31.45
     net 13.2 [list $p.cascode.d $p.p.d 1.2]
     net 13.8 [list $p.cascode_pull.d 0.4]
@@ -323,6 +327,31 @@ proc half {p d lane} {
     net [expr {31.8 + 0.6 * $lane}] [list $p.n.g -1.2]
     net [expr {25.8 + 0.6 * $lane}] [list $p.ldiode.d -0.4]
     net [expr {30.6 + 0.6 * $lane}] [list $p.ldiode.g $p.lpull.g -0.4]
+
+    # node capacitor above the latch row, gate on this side's node, the rest on VSSH
+    if {$::node_cap ne ""} {
+        lassign $::node_cap w l
+        mos $p.cap nfet_g5v0d10v5 $w $l 1 0.8 [expr {33.95 + $w / 2}]
+        net 33.2 [list $p.cap.d $p.cap.s 30.5]
+        via2 [gx 30.5] [gy 33.2]
+        net [up 32.4] [list $p.cap.g 1.2]
+        via2 [gx 1.2] [gy [up 32.4]]
+    }
+
+    # charge compensation from pull (top plate) to out (bottom plate), over the substrate outside the well
+    if {$::charge_cap ne ""} {
+        lassign $::charge_cap w l
+        lassign [mim $w $l 33.6 18.3] top contact plate
+        set x [expr {[lindex $top 0] + 0.73}]
+        b m4 [expr {$x - 0.23}] 14.7 [expr {$x + 0.23}] [expr {[lindex $top 1] + 0.5}]
+        net 15.0 [list 28.9 $x]
+        via3 [gx $x] [gy 15.0]
+        via2 [gx $x] [gy 15.0]
+        set x [expr {[lindex $plate 2] - 0.5}]
+        b m3 [expr {$x - 0.21}] 14.15 [expr {$x + 0.21}] [expr {[lindex $plate 1] + 0.3}]
+        net 14.4 [list 28.1 $x]
+        via2 [gx $x] [gy 14.4]
+    }
 }
 
 # parts on the axis, and the tracks that both halves share
@@ -343,9 +372,9 @@ proc center {} {
     set pitch [expr {$l + 2.0}]
     set x0 [expr {-$pitch * $vmid_upper / 2 + 0.5}]
     for {set i 1} {$i <= $vmid_upper} {incr i} {
-        mos upper_$i pfet_g5v0d10v5 $w $l 1 [expr {$x0 + ($vmid_upper - $i) * $pitch}] 38.0
+        mos upper_$i pfet_g5v0d10v5 $w $l 1 [expr {$x0 + ($vmid_upper - $i) * $pitch}] [up 38.0]
         diode upper_$i
-        if {$i > 1} {net 37.4 [list upper_[expr {$i - 1}].d upper_$i.s]}
+        if {$i > 1} {net [up 37.4] [list upper_[expr {$i - 1}].d upper_$i.s]}
     }
 
 
@@ -361,8 +390,8 @@ proc center {} {
     net 24.6 [list set.ldiode.s set.lpull.s set.n.s reset.ldiode.s reset.lpull.s reset.n.s reset.vmid.s latch_tap -30.5 30.5]
     net 27.0 [list set.vmid.s reset.vmid.d]
     net 27.6 [list set.vmid.d -29.7]
-    net 36.2 [list upper_1.s -27.3 27.3]
-    net 36.8 [list upper_$vmid_upper.d -29.7 29.7]
+    net [up 36.2] [list upper_1.s -27.3 27.3]
+    net [up 36.8] [list upper_$vmid_upper.d -29.7 29.7]
 }
 
 # MIM capacitor centred on x y (x y empty: not placed); returns the spans of its top plate,
@@ -378,19 +407,20 @@ proc mim {w l {x 0} {y 0} {placed 1}} {
 
 # floating domain: one deep n-well at VH with the latch p-well at VSSH, ringed by n+ at VH and p+ at VSSH
 proc floating {} {
-    global vmid_cap vmid_lower_caps
-    b dnwell -26.0 2.0 26.0 40.5
-    b nwell -26.4 1.6 26.4 40.9
-    b nwell -22.6 23.1 22.6 34.5
+    global vmid_cap vmid_lower_caps node_cap
+    set ::lift [expr {$node_cap eq "" ? 0 : [lindex $node_cap 0] + 2.1}]
+    b dnwell -26.0 2.0 26.0 [up 40.5]
+    b nwell -26.4 1.6 26.4 [up 40.9]
+    b nwell -22.6 23.1 22.6 [up 34.5]
     erase nwell
-    ring mvn -23.6 22.1 23.6 35.5 0.35
-    ring mvp -22.0 23.6 22.0 34.0 0.35
-    ring p -27.4 -0.5 27.4 42.0 0.35
-    foreach y {22.1 35.5} {
+    ring mvn -23.6 22.1 23.6 [up 35.5] 0.35
+    ring mvp -22.0 23.6 22.0 [up 34.0] 0.35
+    ring p -27.4 -0.5 27.4 [up 42.0] 0.35
+    foreach y [list 22.1 [up 35.5]] {
         for {set x -22.5} {$x <= 22.6} {set x [expr {$x + 2.5}]} {via1 [gx $x] [gy $y]}
         net $y {-27.3 27.3}
     }
-    foreach y {23.6 34.0} {
+    foreach y [list 23.6 [up 34.0]] {
         for {set x -21.0} {$x <= 21.1} {set x [expr {$x + 2.5}]} {via1 [gx $x] [gy $y]}
         net $y {-30.5 30.5}
     }
@@ -408,29 +438,29 @@ proc floating {} {
     set lanes {}
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        lassign [mim $w $l $x 54.5] top contact plate
+        lassign [mim $w $l $x [up 54.5]] top contact plate
         lassign $top tx1 ty1 tx2 ty2
         lassign $plate px1 py1 px2 py2
         if {$i == 0} {
-            b m4 $tx1 41.2 [expr {$tx1 + 2}] [expr {$ty1 + 0.5}]
-            b m4 $tx1 41.2 -27.0 41.8
-            b m3 [expr {$px2 - 6}] [expr {$py2 - 0.3}] [expr {$px2 - 4}] 66.8
+            b m4 $tx1 [up 41.2] [expr {$tx1 + 2}] [expr {$ty1 + 0.5}]
+            b m4 $tx1 [up 41.2] -27.0 [up 41.8]
+            b m3 [expr {$px2 - 6}] [expr {$py2 - 0.3}] [expr {$px2 - 4}] [up 66.8]
         } else {
-            b m4 [expr {$tx1 + 4}] [expr {$ty2 - 0.5}] [expr {$tx1 + 6}] 66.8
-            b m3 [expr {$px1 + 4}] 42.2 [expr {$px1 + 6}] [expr {$py1 + 0.3}]
+            b m4 [expr {$tx1 + 4}] [expr {$ty2 - 0.5}] [expr {$tx1 + 6}] [up 66.8]
+            b m3 [expr {$px1 + 4}] [up 42.2] [expr {$px1 + 6}] [expr {$py1 + 0.3}]
             lappend lanes $px1 $px2
         }
     }
-    b m3 [expr {$px2 - 6 - ($count - 1) * $pitch}] 66.2 0.6 66.8
-    b m4 [expr {[lindex $lanes 0] + 4}] 66.2 36.6 66.8
-    via3 [gx 0] [gy 66.5]
-    b m3 [expr {[lindex $lanes 0] + 4}] 42.2 30.71 42.8
-    b m3 30.29 34.0 30.71 42.8
-    via3 [gx -27.3] [gy 41.5]
-    via3 [gx 29.6] [gy 37.3]
-    b m3 29.49 36.8 29.91 37.6
-    b m4 29.3 37.0 36.6 37.6
-    b m4 36.0 37.0 36.6 66.8
+    b m3 [expr {$px2 - 6 - ($count - 1) * $pitch}] [up 66.2] 0.6 [up 66.8]
+    b m4 [expr {[lindex $lanes 0] + 4}] [up 66.2] 36.6 [up 66.8]
+    via3 [gx 0] [gy [up 66.5]]
+    b m3 [expr {[lindex $lanes 0] + 4}] [up 42.2] 30.71 [up 42.8]
+    b m3 30.29 [up 34.0] 30.71 [up 42.8]
+    via3 [gx -27.3] [gy [up 41.5]]
+    via3 [gx 29.6] [gy [up 37.3]]
+    b m3 29.49 [up 36.8] 29.91 [up 37.6]
+    b m4 29.3 [up 37.0] 36.6 [up 37.6]
+    b m4 36.0 [up 37.0] 36.6 [up 66.8]
 }
 
 # VB divider: twelve pmos diodes in their own n-wells, drawn mirrored so that the chain runs from VH at the left,
