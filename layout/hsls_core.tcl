@@ -394,7 +394,7 @@ proc center {} {
     net [up 36.8] [list upper_$vmid_upper.d -29.7 29.7]
 }
 
-# MIM capacitor centred on x y (x y empty: not placed); returns the spans of its top plate,
+# MIM capacitor centred on x y, or only measured when placed is 0; returns the spans of its top plate,
 # its bottom contact and its m3 plate
 proc mim {w l {x 0} {y 0} {placed 1}} {
     set cell [cellof cap_mim_m3_1 w $w l $l]
