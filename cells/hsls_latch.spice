@@ -8,7 +8,8 @@ Xpqb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 Xnqb QB Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set pull-down mirror
-* six units, equal to the pmos output ratio, so rise and fall see the same current
+* six units, equal to the pmos output ratio, so rise and fall see the same current;
+* a unit of w=1 runs at about 1 V of overdrive at 100 uA, as the pmos unit does
 Xdiode_set SN SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_set_1 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_set_2 QB SN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,4 +26,9 @@ Xpull_reset_3 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 Xpull_reset_4 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_reset_5 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_reset_6 Q RN VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* node capacitors
+* about 100 fF on each node absorbs the charge that the pull-down gates couple into the held node at a flip
+Xcap_q VSSH Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcap_qb VSSH QB VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends hsls_latch

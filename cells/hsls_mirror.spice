@@ -1,7 +1,7 @@
 .subckt hsls_mirror VH VM DS DR DX SP SN RP RN
 
 * set side
-* unit of w=3 runs at about 1 V of overdrive at 100 uA, so D swings about 2 V and carries little charge
+* a unit of w=3 runs at about 1 V of overdrive at 100 uA, so D swings about 2 V
 Xdiode_set DS DS VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_set_1 set_out DS VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_set_2 set_out DS VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -12,8 +12,8 @@ Xout_set_6 set_out DS VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.
 Xpull_set set_pull DS VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * set cascodes
-* gates on VM keep the outputs' drains near VM plus a threshold, so D above VH on a falling ramp
-* no longer spans the supply; one unit for each output unit leaves k above 5 at ss_cold
+* the outputs' drains stay a threshold above VM, so D above VH on a falling ramp no longer spans
+* the supply; one unit for each output unit keeps k above 5 at ss_cold
 Xcasc_set_1 SP VM set_out VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xcasc_set_2 SP VM set_out VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xcasc_set_3 SP VM set_out VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -47,9 +47,18 @@ Xclamp_set DS DX VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd
 Xclamp_reset DR DX VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * returns to VH
-* a falling ramp leaves D and DX a junction drop above VH with the diodes off; l=15 brings them back
-* within tens of ns and takes 1 to 3 uA of a pulse
+* a falling ramp leaves D and DX a junction drop above VH with the diodes off; l=15 takes 1 to 3 uA
+* of a pulse and brings D from 0.75 V to 0.25 V above VH in 25 ns at ff_hot
 Xreturn_set DS VM VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xreturn_reset DR VM VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xreturn_replica DX VM VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* charge compensation
+* as D rises at the end of a pulse the outputs couple charge into the latch node they have just
+* pulled up; the falling ratio-1 node returns it. The caps to VH keep that node above about 1.5 V
+* when the latch node falls, so the ratio-1 output survives D above VH on a later falling ramp.
+Xcomp_set set_pull set_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcomp_reset reset_pull reset_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcap_pull_set set_pull VH sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcap_pull_reset reset_pull VH sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends hsls_mirror

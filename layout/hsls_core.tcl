@@ -10,9 +10,11 @@ set vmid_cap {20 20}
 set vmid_lower_caps 2
 set vmid_diode {0.42 8}
 set vmid_upper 3
-# w l of the MOS capacitor on each latch node and of the MIM from each side's pull to its out node, {} for none
-set node_cap {}
-set charge_cap {}
+# w l of the MOS capacitor on each latch node, of the MIM from each side's pull node to its out node
+# and of the MIM from pull to VH, {} for none; the last needs the second
+set node_cap {6 6}
+set charge_cap {3 3}
+set pull_cap {3 3}
 
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $build/cells
@@ -338,10 +340,10 @@ proc half {p d lane} {
         via2 [gx 1.2] [gy [up 32.4]]
     }
 
-    # charge compensation from pull (top plate) to out (bottom plate), over the substrate outside the well
+    # charge compensation from pull (top plate) to out, and from pull to VH, over the substrate outside the well
     if {$::charge_cap ne ""} {
         lassign $::charge_cap w l
-        lassign [mim $w $l 33.6 18.3] top contact plate
+        lassign [mim $w $l 34.6 18.3] top contact plate
         set x [expr {[lindex $top 0] + 0.73}]
         b m4 [expr {$x - 0.23}] 14.7 [expr {$x + 0.23}] [expr {[lindex $top 1] + 0.5}]
         net 15.0 [list 28.9 $x]
@@ -351,6 +353,16 @@ proc half {p d lane} {
         b m3 [expr {$x - 0.21}] 14.15 [expr {$x + 0.21}] [expr {[lindex $plate 1] + 0.3}]
         net 14.4 [list 28.1 $x]
         via2 [gx $x] [gy 14.4]
+    }
+    if {$::pull_cap ne ""} {
+        lassign $::pull_cap w l
+        lassign [mim $w $l 34.6 24.3] upper - plate
+        set x [expr {[lindex $upper 0] + 0.8}]
+        b m4 [expr {$x - 0.3}] [expr {[lindex $top 3] - 0.5}] [expr {$x + 0.3}] [expr {[lindex $upper 1] + 0.5}]
+        set x [expr {[lindex $plate 2] - 0.5}]
+        b m3 [expr {$x - 0.21}] 21.85 [expr {$x + 0.21}] [expr {[lindex $plate 1] + 0.3}]
+        net 22.1 [list 27.3 $x]
+        via2 [gx $x] [gy 22.1]
     }
 }
 
