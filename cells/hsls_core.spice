@@ -15,10 +15,4 @@ Xreplica VDDL VSS PB REPG VB DX hsls_sink
 
 Xmirror VH VM DS DR DX Q SN QB RN hsls_mirror
 Xlatch VH VSSH Q QB SN RN hsls_latch
-
-* drain wires from the substrate into the deep n-well
-Cds DS VSS 8f
-Cdr DR VSS 8f
-Cdx DX VSS 8f
-Cvb VB VSS 5f
 .ends

@@ -61,16 +61,4 @@ Xcomp_set set_pull set_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xcomp_reset reset_pull reset_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xcap_pull_set set_pull VH sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xcap_pull_reset reset_pull VH sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* wire loads
-Cw_ds DS VH 4f
-Cw_dr DR VH 4f
-Cw_dx DX VH 4f
-Cw_sp SP VH 2f
-Cw_rp RP VH 2f
-Cw_sn SN VH 2f
-Cw_rn RN VH 2f
-Cw_set_out set_out VH 1f
-Cw_reset_out reset_out VH 1f
-Cw_vm VM VH 4f
 .ends hsls_mirror

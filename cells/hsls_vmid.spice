@@ -14,7 +14,4 @@ Xdiode_upper_2 upper_2 upper_2 upper_1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=
 Xdiode_upper_3 VM VM upper_2 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdiode_lower_1 VM VM lower_1 VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdiode_lower_2 lower_1 lower_1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cw_vm VM VSSH 5f
 .ends hsls_vmid
