@@ -14,7 +14,7 @@ all: netlist
 tools:
 	@test -n "$${PDK_ROOT:-}" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: no sky130A kit under $(PDK_ROOT)" >&2; exit 1; }
-	@for tool in yosys ngspice signoff $(PYTHON); do \
+	@for tool in yosys ngspice magic netgen klayout signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not installed" >&2; exit 1; }; done
 	@for file in $(SEQ_LIB) $(SEQ_CELLS); do \
 	  test -f $$file || { echo "make: $$file is missing" >&2; exit 1; }; done
@@ -34,7 +34,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/hsls_core.gds
 
-build/layout/hsls_core.gds: layout/hsls_core.tcl
+build/layout/hsls_core.gds: layout/hsls_core.tcl | tools
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hsls_core.tcl </dev/null >build/layout/magic.log 2>&1 \
@@ -53,7 +53,8 @@ sim: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/hsls_core.toml
 	signoff run signoff/hsls.toml
 
 pending:
@@ -61,8 +62,9 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the verdict
-check: netlist test
-	status=0; signoff run signoff/hsls.toml || status=$$?; \
+check: netlist layout test
+	status=0; signoff run signoff/hsls_core.toml || status=$$?; \
+	signoff run signoff/hsls.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -33,7 +33,7 @@ Xp1_dummy b1 qb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 Xn1_dummy b1 qb vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * well junctions of the drawn floating well: deep n-well to substrate, latch p-well to deep n-well
-Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=2423 perim=197
+Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250
 Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
 
 .csparam half_gate={high/2} half_vh={vssh + vh/2}

@@ -11,7 +11,8 @@ hsls pulse current, the set and reset sinks with their bias, mirror and latch lo
 .param vssh=0
 
 Vvdd vddl 0 {vdd}
-Vvssh vssh 0 {vssh}
+* VSSH at its level for the pulses, then a 5 V excursion at 1 V/ns and back with IN low
+Vvssh vssh 0 pwl(0 {vssh} 70n {vssh} 75n {5-vssh} 100n {5-vssh} 105n {vssh})
 Vvh vh vssh {vh}
 Iref pb 0 10u
 
@@ -34,13 +35,51 @@ Xlatch vh vssh q qb sn rn hsls_latch
 Xbuffer vh vssh q qb out hsls_buffer
 Cload out vssh 1p
 
-* wires as in the core
+* gate wires of the top level
 Csetg setg 0 5f
 Crstg rstg 0 5f
 Crepg repg 0 5f
-Cds ds 0 8f
-Cdr dr 0 8f
-Cdx dx 0 8f
+
+* wiring of the drawn core, each net's total from its extraction
+Cds ds 0 28f
+Cdr dr 0 28f
+Cdx dx 0 28f
+Cvb vb 0 119f
+Ctu xbias.tu 0 96f
+Ctl xbias.tl 0 96f
+Cset_a xset.a 0 22f
+Cset_x xset.x 0 11f
+Cset_m xset.m 0 67f
+Cset_s xset.s 0 35f
+Cset_c xset.c 0 4f
+Cset_y xset.y 0 16f
+Cset_z xset.z 0 11f
+Cset_hold xset.hold 0 7f
+Creset_a xreset.a 0 22f
+Creset_x xreset.x 0 11f
+Creset_m xreset.m 0 67f
+Creset_s xreset.s 0 35f
+Creset_c xreset.c 0 4f
+Creset_y xreset.y 0 16f
+Creset_z xreset.z 0 11f
+Creset_hold xreset.hold 0 7f
+Creplica_a xreplica.a 0 22f
+Creplica_x xreplica.x 0 11f
+Creplica_m xreplica.m 0 67f
+Creplica_s xreplica.s 0 35f
+Creplica_c xreplica.c 0 4f
+Creplica_y xreplica.y 0 16f
+Creplica_z xreplica.z 0 11f
+Creplica_hold xreplica.hold 0 7f
+Cvm vm vssh 194f
+Cset_out xmirror.set_out vssh 23f
+Creset_out xmirror.reset_out vssh 23f
+Cset_pull xmirror.set_pull vssh 16f
+Creset_pull xmirror.reset_pull vssh 16f
+Csn sn vssh 12f
+Crn rn vssh 12f
+Cq q vssh 25f
+Cqb qb vssh 25f
 
 .csparam half_vdd={vdd/2} nominal={10*10u} d_low={vssh+vh-1}
 .control
@@ -48,8 +87,12 @@ set num_threads=1
 save v(setg) v(rstg) v(ds) v(dr) v(vh) v(vssh) v(vb) i(vds) i(vdr)
 + v(xset.s) v(xset.m) v(xset.c) v(xreset.s) v(xreset.m) v(xreset.c)
 + v(xbias.tu) v(xbias.tl)
++ @m.xmirror.xdiode_set.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmirror.xdiode_reset.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmirror.xdiode_replica.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xmirror.xdiode_set.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xmirror.xclamp_set.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xmirror.xreturn_set.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xmirror.xdiode_reset.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xmirror.xclamp_reset.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xmirror.xreturn_reset.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xmirror.xdiode_replica.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xmirror.xreturn_replica.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 + @m.xset.xq3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_6.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_8.msky130_fd_pr__nfet_01v8_lvt[id] @m.xset.xq3_9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_6.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_8.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreset.xq3_9.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 10p 70n 0 50p
+tran 10p 135n 0 50p
 
 let is_set = @m.xset.xq3_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_7.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_8.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xset.xq3_9.msky130_fd_pr__nfet_01v8_lvt[id]
 let is_reset = @m.xreset.xq3_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_7.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_8.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreset.xq3_9.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -105,6 +148,27 @@ meas tran d_settled find v(ds) at=$&set_to
 let d_swing = d_idle - d_settled
 print d_fall_ns
 print d_swing
+
+* diode currents with IN low through the excursion, and the drain junctions on D and DX,
+* which are the emitter of the deep n-well's parasitic PNP
+let diode_set = abs(@m.xmirror.xdiode_set.msky130_fd_pr__pfet_g5v0d10v5[id])
+let diode_reset = abs(@m.xmirror.xdiode_reset.msky130_fd_pr__pfet_g5v0d10v5[id])
+let diode_replica = abs(@m.xmirror.xdiode_replica.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran diode_set_peak max diode_set from=70n to=135n
+meas tran diode_reset_peak max diode_reset from=70n to=135n
+meas tran diode_replica_peak max diode_replica from=70n to=135n
+let diode_ramp_ua = max(diode_set_peak, diode_reset_peak)*1e6
+let replica_ramp_ua = diode_replica_peak*1e6
+let junction_set = abs(@m.xmirror.xdiode_set.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xmirror.xclamp_set.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xmirror.xreturn_set.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+let junction_reset = abs(@m.xmirror.xdiode_reset.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xmirror.xclamp_reset.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xmirror.xreturn_reset.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+let junction_replica = abs(@m.xmirror.xdiode_replica.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xmirror.xreturn_replica.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+meas tran junction_set_peak max junction_set from=70n to=135n
+meas tran junction_reset_peak max junction_reset from=70n to=135n
+meas tran junction_replica_peak max junction_replica from=70n to=135n
+let junction_peak_ua = max(max(junction_set_peak, junction_reset_peak), junction_replica_peak)*1e6
+print diode_ramp_ua
+print replica_ramp_ua
+print junction_peak_ua
 
 * largest voltage on each divider capacitor
 let c1 = v(vh) - v(xbias.tu)

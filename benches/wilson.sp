@@ -1,6 +1,9 @@
 hsls_sink Wilson loop, closed-loop transfer from the reference to the pulse current
 .include ../cells/hsls_sink.spice
 .include ../cells/hsls_vbias.spice
+.include ../cells/hsls_vmid.spice
+.include ../cells/hsls_mirror.spice
+.include ../cells/hsls_latch.spice
 
 * supplies
 vddl vddl 0 {vdd}
@@ -20,11 +23,23 @@ cdrive drive pb 1
 vgate gate 0 {min(max(1.55*vdd, 2.4), 3.5)}
 rgate gate g 100
 
-* sink and its diode load
+* sink into the floating mirror and latch, as in the core
 xdut vddl 0 pb g vb d hsls_sink
-vout load d 0
-xload load load vh vh sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-cload load vh 0.15p
+vout ds d 0
+xmid vh 0 vm hsls_vmid
+xmirror vh vm ds dr dx q sn qb rn hsls_mirror
+xlatch vh 0 q qb sn rn hsls_latch
+
+* wiring of the drawn core, each net's total from its extraction
+cds ds 0 28f
+cvb vb 0 119f
+ca xdut.a 0 22f
+cx xdut.x 0 11f
+cm xdut.m 0 67f
+cs xdut.s 0 35f
+cc xdut.c 0 4f
+cy xdut.y 0 16f
+cz xdut.z 0 11f
 
 .control
 set num_threads=1

@@ -93,6 +93,100 @@ node, which undershot to -0.43 V and put 2.4 V across thin-oxide devices of the 
 The NOR now holds on a copy of the bottom plate delayed by two inverters, and the undershoot is
 -0.13 V.
 
+Mirror stress on falling ramps
+------------------------------
+
+In the first cut a falling VSSH ramp left D 0.75 V above VH at ff_hot and 1.06 V at ff, -40 C,
+held there by the drain junctions of the diode PMOS, and the output PMOS then saw 6.3 V from gate
+to drain. Each output group now drives its node through a PMOS cascode whose gate sits on VM, a
+third of the way up the floating supply (hsls_vmid), and a w=0.42 l=15 PMOS gated by VM returns
+each of D and DX to VH, from 0.75 V to 0.25 V above it in 25 ns. The outputs see at most 3.9 V.
+VM at half the supply, tried first, left the outputs in triode at the flip.
+
+The pulse surge pulls D to about VH - 3.1 V at ff, so Q rose at about 30 V/ns. That edge, with SN
+rising through the gate-drain capacitance of the pull-down mirror before it conducts, lifted the
+held latch node by 85 mV above its rail. An NMOS capacitor of about 100 fF on each latch node
+(w=6 l=6) brings it to 15 to 22 mV.
+
+At the end of a pulse the clamps pull D up through the off region of the outputs, and about 7 fC
+went into the latch node just pulled up (60 to 105 mV above VH). A 3x3 MIM from the falling ratio-1
+node to the ratio-6 node returns that charge (now -1 to +4 mV). The compensation then dragged the
+ratio-1 node to 0.4 V when the latch node fell, and on the next falling ramp the ratio-1 output
+saw 5.78 V. An equal MIM from that node to VH keeps it above about 1.5 V (4.73 V). Extra capacitors
+to the other side cancelled the drag but coupled the ratio-1 rise into the still-high node at the
+start of a set (+0.18 V), and 72 to 200 fF on DX slowed the clamps and unbalanced D against DX on
+ramps (20 uA into a held diode at 2 V/ns), so neither was kept.
+
+What remained on the schematic at the two ff corners, where VH is 5.5 V above VSSH and so equal
+to the rating, was the gate-drain overshoot of every stage that swings the whole floating supply:
+5.51 to 5.53 V on the latch and 5.52 to 5.54 V on the buffer, at every switching edge and not only
+after a ramp. The buffer alone, driven with ideal 3 ns input edges at ff_hot, overshoots by 20 mV
+at its inner stages. A larger taper or slower buffer edges would cost about 2 ns of delay, past
+the 4 ns stretch, and were not tried.
+
+Skew after the cascodes
+-----------------------
+
+The compensation capacitors and wiring put about 40 fF on each ratio-1 node, which slows the
+pull-down path of the latch against the pull-up path. Skew rose from 0.31 ns to 0.77 ns at
+ss_cold on the schematic, inside the 1.5 ns limit but over the 0.5 ns budget of the architecture.
+Latch capacitors on both NMOS and PMOS brought it only to 0.70 ns.
+
+Drawing the core
+----------------
+
+magic::gencell needs a window in batch mode, so the script makes each device with
+gencell_makecell and places it with getcell. Loading a device cell to save it wiped the unsaved
+top cell, so device views are written with cellname filepath and writeall force. Multi-finger
+l=0.15 devices get gate contacts on both sides, so Q3 is drawn as ten single devices.
+
+Painting n-well over a p+ tap turned it into an n+ tap, so wells are painted before taps.
+Hierarchical extraction cut the isolated p-wells off from the devices' bodies, so the core is
+checked flattened, as the sign-off does. Magic marks every n-well that holds a 5 V device as thick
+oxide, which turned the sink's 1.8 V reference PMOS into a 5 V device in the GDS. The idle-clamp
+PMOS I2 now has its own n-well.
+
+DRC failures met and mended: m1 stubs of one net from two rows closer than the spacing rule (the
+return devices' source and drain strips swapped), mirror PMOS more than 15 um from an n-tap
+(LU.3, VH taps at +-12.8 um), p-well holes 1.0 um inside the deep n-well (nwell.5a, 6 and 7,
+holes shrunk), divider n-wells under 2.0 um apart (nwell.8, pitch 12.8 um), the n+ ring 0.61 um
+from the p+ ring (diff/tap.20, ring moved out), vmid MIMs 1.2 um from a VSSH lane (capm.11) and
+wide via3 pads between risers (met3.2).
+
+The wire-load capacitors of the cells fail LVS as elements with no drawn counterpart, so they
+left the cells of the core. The pulse and Wilson benches, which instantiate the blocks directly,
+carry each net's total from the extraction in their own decks. The extracted loads are well
+above the first estimates (sink node m 67 fF against 3 fF, s 35 fF, VB 119 fF, VM 194 fF).
+
+Stress of the drawn core
+------------------------
+
+The first extracted core raised the worst gate voltage of the stress bench at ff_hot from 5.54 V
+on the schematic to 5.63 V, on a reset pull-down whose gate RN sat 86 mV below VSSH while Q stood
+106 mV above VH at the end of a falling ramp. Two coupling paths of the layout caused it.
+
+The SN and RN risers ran beside the Q and QB risers and beside each other, and the SN and Q tracks
+were neighbours along the cascode row (3.5 fF from Q to SN). When a latch node fell or the other
+side's pulse ended, the idle pull-down gate was stepped below VSSH, where its diode cannot pull it
+back, and it stayed there. A VSSH shield now runs between each pair of the four risers on the
+axis, and the SN and RN tracks run between the VM and VH tracks. SN and RN no longer go below VSSH.
+A weak NMOS from SN and RN to VSSH with its gate on VM, tried first on the extracted netlist,
+only slowed the drift and raised the latch overshoot, so it was not kept.
+
+The mirror lanes and the charge-compensation MIMs lay over the substrate just outside the deep
+n-well, which gave each mirror out node 2.7 fF to VSS. On a falling ramp that charge flowed
+through the cascodes into the latch node held high. The deep n-well now extends under the lanes,
+the MIMs and the tracks below the mirror rows (0.6 fF left on each out node).
+
+With both changes the worst gate voltage is 5.55 V and the worst PMOS drain-source voltage 5.53 V
+at ff_hot. On a falling ramp D and DX still rise 0.78 to 0.81 V above VH through the junctions,
+and that step couples through the gate-drain capacitance of the output PMOS and the cascodes into
+the latch node held high, 52 mV above VH against the deliberately weak latch PMOS. In the buffer
+the input of the output stage overshoots VH by 37 mV at a set, and the output of the dummy chain's
+first stage falls 28 mV below VSSH when it switches inside a rising ramp. Both effects scale with
+the edge rate and cannot be brought to zero while VH is 5.5 V above VSSH, which equals the device
+rating. The stress_gate and stress_pfet_drain rows stay open with these figures.
+
 Pulse generator stress
 ----------------------
 

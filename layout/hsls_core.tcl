@@ -311,24 +311,28 @@ proc half {p d lane} {
 
     nets [list \
         $d 26.5 [list 2.3 [list $p.diode.d $p.clamp.d] 8.4 [list $p.diode.g $p.out.g $p.pull.g $p.return.s]] \
-        vh 27.3 [list 2.9 {} 9.1 {} 12.6 $p.p.s 22.1 {} [up 35.5] {} [up 36.2] {} [up 41.5] {}] \
+        vh 27.3 [list 2.9 {} 9.1 {} 13.2 $p.p.s 22.1 {} [up 35.5] {} [up 36.2] {} [up 41.5] {}] \
         out 28.1 [list 1.1 $p.out.d 14.4 $p.cascode.s] \
         pull 28.9 [list 1.7 $p.pull.d 15.0 $p.cascode_pull.s] \
         vm 29.7 [list 12.0 {} 20.0 {} 27.6 {} [up 36.8] {}] \
         vssh 30.5 [list 23.6 {} 24.6 {} [up 34.0] {}]]
-    riser 1.2 [list 13.2 25.2 [expr {20.6 + 0.6 * $back}] [expr {31.8 + 0.6 * $back}]]
-    riser 0.4 [list 13.8 [expr {25.8 + 0.6 * $back}] [expr {30.6 + 0.6 * $back}]]
+    riser 2.4 [list 13.8 25.2 [expr {20.6 + 0.6 * $back}] [expr {31.8 + 0.6 * $back}]]
+    riser 0.8 [list 12.6 [expr {25.8 + 0.6 * $back}] [expr {30.6 + 0.6 * $back}]]
 
     # both halves' risers run to the same height, so Q and QB (and SN and RN) carry equal m3
-    b m3 0.99 32.0 1.41 [up 32.65]
-    b m3 0.19 30.8 0.61 31.45
-    net 13.2 [list $p.cascode.d $p.p.d 1.2]
-    net 13.8 [list $p.cascode_pull.d 0.4]
-    net 25.2 [list $p.n.d $p.lpull.d 1.2]
-    net [expr {20.6 + 0.6 * $lane}] [list $p.p.g -1.2]
-    net [expr {31.8 + 0.6 * $lane}] [list $p.n.g -1.2]
-    net [expr {25.8 + 0.6 * $lane}] [list $p.ldiode.d -0.4]
-    net [expr {30.6 + 0.6 * $lane}] [list $p.ldiode.g $p.lpull.g -0.4]
+    b m3 2.19 32.0 2.61 [up 32.65]
+    b m3 0.59 30.8 1.01 31.45
+    # vssh shield between the latch node and the pull-down gate risers
+    b m3 1.45 12.3 1.75 [up 32.65]
+    via2 [gx 1.6] [gy 24.6]
+    # sn and rn run between vm and vh, away from the latch nodes
+    net 13.8 [list $p.cascode.d $p.p.d 2.4]
+    net 12.6 [list $p.cascode_pull.d 0.8]
+    net 25.2 [list $p.n.d $p.lpull.d 2.4]
+    net [expr {20.6 + 0.6 * $lane}] [list $p.p.g -2.4]
+    net [expr {31.8 + 0.6 * $lane}] [list $p.n.g -2.4]
+    net [expr {25.8 + 0.6 * $lane}] [list $p.ldiode.d -0.8]
+    net [expr {30.6 + 0.6 * $lane}] [list $p.ldiode.g $p.lpull.g -0.8]
 
     # node capacitor above the latch row, gate on this side's node, the rest on VSSH
     if {$::node_cap ne ""} {
@@ -336,11 +340,11 @@ proc half {p d lane} {
         mos $p.cap nfet_g5v0d10v5 $w $l 1 0.8 [expr {33.95 + $w / 2}]
         net 33.2 [list $p.cap.d $p.cap.s 30.5]
         via2 [gx 30.5] [gy 33.2]
-        net [up 32.4] [list $p.cap.g 1.2]
-        via2 [gx 1.2] [gy [up 32.4]]
+        net [up 32.4] [list $p.cap.g 2.4]
+        via2 [gx 2.4] [gy [up 32.4]]
     }
 
-    # charge compensation from pull (top plate) to out, and from pull to VH, over the substrate outside the well
+    # charge compensation from pull (top plate) to out, and from pull to VH, over the n-well beside the lanes
     if {$::charge_cap ne ""} {
         lassign $::charge_cap w l
         lassign [mim $w $l 34.6 18.3] top contact plate
@@ -374,6 +378,8 @@ proc center {} {
     lassign $return_device w l
     mos return_replica pfet_g5v0d10v5 $w $l 1 [expr {-[width pfet_g5v0d10v5 $w $l 1] / 2}] 10.6
     tap latch_tap mvp 0 28.5 29.3
+    b m3 -0.15 12.3 0.15 [up 32.65]
+    via2 [gx 0] [gy 24.6]
     foreach x {-12.8 12.8} {
         tap well_low_$x mvn $x 3.7 6.7
         tap well_high_$x mvn $x 15.8 18.8
@@ -397,7 +403,7 @@ proc center {} {
     net 0.5 [list replica.d -20 20]
     net 9.7 [list return_replica.d -17 17]
     net 12.0 [list return_replica.g set.return.g reset.return.g -29.7 29.7]
-    net 12.6 [list well_high_* -27.3 27.3]
+    net 13.2 [list well_high_* -27.3 27.3]
     net 20.0 [list set.cascode.g set.cascode_pull.g reset.cascode.g reset.cascode_pull.g -29.7 29.7]
     net 24.6 [list set.ldiode.s set.lpull.s set.n.s reset.ldiode.s reset.lpull.s reset.n.s reset.vmid.s latch_tap -30.5 30.5]
     net 27.0 [list set.vmid.s reset.vmid.d]
@@ -421,13 +427,13 @@ proc mim {w l {x 0} {y 0} {placed 1}} {
 proc floating {} {
     global vmid_cap vmid_lower_caps node_cap
     set ::lift [expr {$node_cap eq "" ? 0 : [lindex $node_cap 0] + 2.1}]
-    b dnwell -26.0 2.0 26.0 [up 40.5]
-    b nwell -26.4 1.6 26.4 [up 40.9]
+    b dnwell -38.0 -0.3 38.0 [up 40.5]
+    b nwell -38.4 -0.7 38.4 [up 40.9]
     b nwell -22.6 23.1 22.6 [up 34.5]
     erase nwell
     ring mvn -23.6 22.1 23.6 [up 35.5] 0.35
     ring mvp -22.0 23.6 22.0 [up 34.0] 0.35
-    ring p -27.4 -0.5 27.4 [up 42.0] 0.35
+    ring p -39.4 -2.0 39.4 [up 42.0] 0.35
     foreach y [list 22.1 [up 35.5]] {
         for {set x -22.5} {$x <= 22.6} {set x [expr {$x + 2.5}]} {via1 [gx $x] [gy $y]}
         net $y {-27.3 27.3}
@@ -562,9 +568,9 @@ proc core {} {
     set oy 56
     floating
     set oy 0
-    foreach x {-27.4 27.4} {
-        paint_at m2 [expr {$x - 0.2}] 47.0 [expr {$x + 0.2}] 55.5
-        via1 $x 47.0; via1 $x 55.5
+    foreach x {-39.4 39.4} {
+        paint_at m2 [expr {$x - 0.2}] 47.0 [expr {$x + 0.2}] 54.0
+        via1 $x 47.0; via1 $x 54.0
     }
 
     # drains from the sinks up into the mirror
@@ -589,8 +595,8 @@ proc core {} {
     pin SETG metal2 [lindex $T(set.n1.g) 0 0] 45.0
     pin RSTG metal2 [lindex $T(reset.n1.g) 0 0] 45.0
     pin REPG metal2 [lindex $T(replica.n1.g) 0 0] 45.0
-    pin Q metal3 -1.2 70.0
-    pin QB metal3 1.2 70.0
+    pin Q metal3 -2.4 70.0
+    pin QB metal3 2.4 70.0
 }
 
 if {[catch core message]} {
