@@ -7,7 +7,7 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS = $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist layout layout_png sim test signoff pending check clean tools
+.PHONY: all netlist layout layout_png sim crossings test signoff pending check clean tools
 
 all: netlist
 
@@ -49,6 +49,12 @@ doc/hsls_core_layout.png: build/layout/hsls_core.gds scripts/layout_png.py
 # whole circuit at typical, figures printed
 sim: netlist
 	signoff sim signoff/hsls.toml function --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS = ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low
+
+crossings: netlist layout
+	signoff sim benches/crossings.toml pulse wilson delay stress --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
