@@ -3,7 +3,8 @@
 
 Each bench writes its waveforms with ngspice's wrdata (one time column, a header of vector
 names) into its run folder. Every figure is taken from those waveforms: input edges from IN,
-ramps from VSSH, strobes from RFS and INIT, and the latch state from OUT less VSSH.
+ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH, and the slew
+benches' latch margin from Q and QB.
 """
 import math
 import os
@@ -196,8 +197,23 @@ def wrong_at(times, out, vh, moment, level):
     return (value > vh / 2) != level
 
 
+def latch_margin(times, q, qb, windows):
+    """Least difference, over the held intervals, of the latch node that IN holds high less the
+    one it holds low; negative where the latch is in the other state."""
+    least = None
+    for begin, end, level, _ in windows:
+        for moment, high, low in zip(times, q, qb):
+            if begin <= moment <= end:
+                margin = high - low if level else low - high
+                least = margin if least is None else min(least, margin)
+    if least is None:
+        raise MeasureError("no sample lies in a held interval")
+    return least
+
+
 def slew_figures(table, vdd, vh, start):
-    """Upsets while IN is held, and input edges inside a ramp that OUT failed to follow.
+    """Upsets while IN is held, input edges inside a ramp that OUT failed to follow, and the
+    latch's least margin while held.
 
     After an edge inside a ramp, OUT is first judged SETTLE after the end of that ramp: a wrong
     state there is a miss of that edge, and every later change of state in the interval is an
@@ -214,6 +230,7 @@ def slew_figures(table, vdd, vh, start):
                 ramp_end[moment] = end
     initial = level_at(times, table["in"], start) > vdd / 2
     upsets = failed = 0
+    judged = []
     for begin, end, level, opened in held_windows(times, in_edges, initial, start):
         if opened in ramp_end:
             begin = max(begin, ramp_end[opened] + SETTLE)
@@ -224,7 +241,9 @@ def slew_figures(table, vdd, vh, start):
             upsets += mismatches(times, out, vh, [(begin, end, level, opened)]) - missed
         else:
             upsets += mismatches(times, out, vh, [(begin, end, level, opened)])
-    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed}
+        judged.append((begin, end, level, opened))
+    margin = latch_margin(times, table["q"], table["qb"], judged)
+    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed, "latch_margin_v": margin}
 
 
 def function_errors(table, vdd, vh, start):
@@ -272,7 +291,7 @@ def environment_number(name):
 
 
 def main(argv):
-    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh"],
+    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "q", "qb"],
              "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"]}
     if len(argv) < 2 or argv[1] not in kinds:
         print(f"usage: hsls_measure.py {'|'.join(kinds)} [START_NS]", file=sys.stderr)

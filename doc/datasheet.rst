@@ -112,6 +112,10 @@ Operating conditions
      - 125
      - C
 
+The upper end of VDDL, 1.98 V, lies above the 1.95 V to which the kit states the operating range of
+its 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details). The pulse generator, the
+sinks and the sequencer run on VDDL, and the fast corners of the sign-off run them at 1.98 V.
+
 Operation
 ---------
 
@@ -124,11 +128,14 @@ conducts above about 5.3 V when VSSH is at 5 V.
 Each latch node is driven push-pull: a set pulse pulls Q up through the mirror output of ratio 6
 and pulls QB down through an NMOS mirror on VSSH fed by the mirror's second output, and a reset
 pulse does the same the other way round. Both output edges take the same path, which keeps the
-skew small.
+skew small. Each output group drives its node through a PMOS cascode whose gate sits on VM, a
+capacitive mid-rail about a third of the way from VSSH to VH, so that the outputs stay within
+their rating when a falling ramp of VSSH leaves the mirror's gate nodes above VH. Weak PMOS gated
+by VM return those nodes to VH after the ramp.
 
 When EN rises, the sequencer synchronises it in two clocks, raises INIT, and one clock later
-sends a refresh strobe that fires a reset pulse whatever IN is. INIT falls one clock after that
-strobe, and two clocks later a second strobe re-sends IN. From then on a strobe re-sends IN every
+sends a refresh strobe that fires a reset pulse whatever IN is. INIT and the strobe fall on the
+same clock edge, and two clocks later a second strobe re-sends IN. From then on a strobe re-sends IN every
 64 clocks. A refresh reads IN live, so it never overrides a newer edge. A replica pulse in
 progress is cut short by any new set or reset pulse.
 
@@ -211,11 +218,109 @@ at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 a
      - 0
      -
 
-The slew benches also print the stress on the devices while VSSH ramps at 1 V/ns. The largest
-gate-drain voltage of a mirror output PMOS was 5.55 V (ss_cold), 5.94 V (tt) and 6.26 V (ff_hot),
-above its 5.5 V rating, which stays an open item. The peak drain junction current of the mirror
-into the n-well was 17 to 20 uA, the largest VGS of Q3 in the sinks 1.29 V, and no divider
-capacitor carried more than 2.67 V.
+Device stress
+-------------
+
+The stress bench ramps VSSH between 0 and 5 V at 2 V/ns with IN held high and low, with edges
+just before and inside the ramps and the first edge after each falling ramp, and reads the
+voltage between every pair of terminals of every device of the IP. The ratings are those of the
+SkyWater SKY130 PDK documentation, Device Details, for the 5.0V/10.5V FETs, the 1.8V FETs and the
+MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. Figures are from @RUN@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Rating
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+@STRESS@
+
+At VH of 5.5 V above VSSH, the top of its range, every device across the whole floating supply
+sits at its 5.5 V rating at rest, so any overshoot exceeds it. On the ff corners the latch node
+held high rises 52 mV above VH at the end of a falling ramp, and the buffer's nodes overshoot
+their rails by 6 to 37 mV at their edges. The thin-oxide figure is the gate-drain overshoot of
+ordinary static gates of the pulse generator at their edge rates. These three rows stay open.
+The design notes give the attempts made on each.
+
+On a falling ramp the mirror's gate nodes rise above VH and the drain junctions of the diode PMOS
+conduct. That current is the emitter current of the deep n-well's parasitic PNP, and it peaks at
+29 to 32 uA on the pulse bench's 1 V/ns excursion at every crossing below.
+
+Layout
+------
+
+hsls_core (the sinks, the VB divider, hsls_vmid, the mirror and the latch) is drawn by
+layout/hsls_core.tcl from the kit's device generators (``make layout``), and measures 156 by
+162 um.
+
+.. image:: hsls_core_layout.png
+   :width: 480
+
+The set and reset sinks sit at the bottom as mirror images about the vertical axis, with the
+replica sink between them, and the VB divider below. Each sink's Q3, Q4 and clamp copy of Q4 sit
+in isolated p-wells inside a deep n-well of their own at VDDL. The floating domain above them is
+one deep n-well at VH that holds the mirror, hsls_vmid and the latch. Its two halves are mirror
+images about the same axis, with the replica diode and the returns on the axis, and D, DX, the
+latch nodes and SN, RN run on routes of equal length. The latch p-well on VSSH is ringed by an n+
+ring at VH and a p+ ring at VSSH, which keep every p+ region on D or DX away from it, and a p+ ring
+at VSS surrounds the floating domain and, separately, the sinks and divider. A VSSH shield runs
+between each pair of the latch node and pull-down gate risers. The plot is made by
+scripts/layout_png.py (``make layout_png``).
+
+In signoff/hsls_core.toml the core has zero DRC errors and an LVS match, and the core bench,
+which drives the pulse gates through a 500 ohm source and loads the latch nodes with the buffer's
+first stage and its dummy,
+gives @CORE@. The whole-circuit benches in signoff/hsls.toml simulate the extracted core with the
+schematic netlists of the pulse generator, the buffer and the sequencer.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI (``make crossings``) on commit 336e243, at the
+crossings of the ranges. The delay bench runs at -40 C and 125 C whatever the corner's own
+temperature, so its ss_hot and ff_cold runs repeat ss_cold and ff_hot. Every block worked at every
+crossing, and every row met its limit except the open stress rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pulse current over ten times IREF
+     - Wilson phase margin (deg)
+     - Delay rise, fall, skew (ns), missed edges
+     - Stress: gate, PMOS drain (V), thin oxide over VDDL (mV)
+   * - ss_hot: ss, 1.62 V, 125 C, RC high, VH 4.5 V
+     - 0.951 to 1.022
+     - 84.1
+     - 2.61, 3.66, 1.05, 0
+     - 4.95, 4.52, 109
+   * - ff_cold: ff, 1.98 V, -40 C, RC low, VH 5.5 V
+     - 1.084 to 1.093
+     - 85.6
+     - 1.58, 2.39, 0.81, 0
+     - 5.55, 5.53, 123
+   * - ff_hot_low: ff, 1.62 V, 125 C, RC low, VH 4.5 V
+     - 1.024 to 1.089
+     - 85.3
+     - 2.01, 2.89, 0.88, 0
+     - not run
+   * - tt_rc_high: tt, 1.80 V, 27 C, RC high, VH 5.0 V
+     - 1.020 to 1.040
+     - 84.8
+     - 1.98, 2.92, 0.94, 0
+     - not run
+   * - tt_rc_low: tt, 1.80 V, 27 C, RC low, VH 5.0 V
+     - 1.028 to 1.074
+     - 84.8
+     - 2.00, 2.84, 0.84, 0
+     - not run
+
+The pulse, Wilson and delay figures were printed by ``signoff sim benches/crossings.toml pulse
+wilson --corner ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low --samples 0`` and the same command
+for delay, and the stress figures by the same command for stress at ss_hot and ff_cold.
 
 Changes from the original design
 --------------------------------

@@ -100,8 +100,9 @@ In the first cut a falling VSSH ramp left D 0.75 V above VH at ff_hot and 1.06 V
 held there by the drain junctions of the diode PMOS, and the output PMOS then saw 6.3 V from gate
 to drain. Each output group now drives its node through a PMOS cascode whose gate sits on VM, a
 third of the way up the floating supply (hsls_vmid), and a w=0.42 l=15 PMOS gated by VM returns
-each of D and DX to VH, from 0.75 V to 0.25 V above it in 25 ns. The outputs see at most 3.9 V.
-VM at half the supply, tried first, left the outputs in triode at the flip.
+each of D and DX to VH, from 0.75 V to 0.25 V above it in 25 ns. The outputs saw at most 3.9 V on
+the schematic, and 4.7 V on the extracted core at ff_hot. VM at half the supply, tried first, left
+the outputs in triode at the flip.
 
 The pulse surge pulls D to about VH - 3.1 V at ff, so Q rose at about 30 V/ns. That edge, with SN
 rising through the gate-drain capacitance of the pull-down mirror before it conducts, lifted the

@@ -164,14 +164,16 @@ benches.
      - serious
      - Each output group drives its node through a PMOS cascode on the floating mid-rail VM
        (hsls_vmid), and long weak PMOS gated by VM return D and DX to VH after a ramp.
-     - stress rows at every corner
+     - stress rows at every corner; the mirror outputs now see at most 4.7 V, and the gate row
+       stays open at 5.55 V (ff_hot) on the latch node's overshoot
    * - The first set or reset after a falling ramp drags Q about 0.2 V below VSSH and lifts QB
        0.2 V above VH, through the gate-drain capacitance of output PMOS that are still off: 5.69
        to 5.72 V on the latch and on the buffer's first stage.
      - serious
      - The returns start every pulse with D at VH, and the cascodes keep the swing of D off the
        latch nodes.
-     - stress bench, the first edge after each falling ramp
+     - stress bench, the first edge after each falling ramp (Q and QB within 20 mV of their rails
+       there at ff_hot)
    * - The inner nodes of the strobe-reset NAND3 in the pulse generator float while set_b falls
        and are kicked to -0.46 V, so one device sees 2.43 V from drain to source at ff_hot; about
        twenty other thin-oxide devices see 2.02 to 2.17 V from coupling above VDDL.

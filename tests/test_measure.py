@@ -36,8 +36,11 @@ def square(times, edges, high, low=0.0, start_high=False):
 def table(times, in_edges, out_edges, vssh=None, start_high=False, out_high=None):
     vssh = vssh or [0.0] * len(times)
     out = square(times, out_edges, VH, start_high=start_high if out_high is None else out_high)
+    # the latch nodes follow OUT: Q with it and QB opposite
     return {"time": times, "in": square(times, in_edges, VDD, start_high=start_high),
-            "out": [value + ground for value, ground in zip(out, vssh)], "vssh": vssh}
+            "out": [value + ground for value, ground in zip(out, vssh)], "vssh": vssh,
+            "q": [value + ground for value, ground in zip(out, vssh)],
+            "qb": [VH - value + ground for value, ground in zip(out, vssh)]}
 
 
 def test_delay_known_answer():
@@ -134,6 +137,47 @@ def test_slew_counts_an_upset_after_an_edge_inside_a_ramp():
     held = table(times, [20e-9, 52e-9], [22e-9, 55e-9], vssh=vssh)
     figures = measure.slew_figures(held, VDD, VH, 0.0)
     assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 0, 0)
+
+
+def dip(values, times, moment, depth):
+    return [value - depth if abs(when - moment) < STEP / 2 else value for value, when in zip(values, times)]
+
+
+def test_slew_latch_margin_known_answer():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    held = table(times, [20e-9], [22e-9], vssh=vssh)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH)
+    # Q, held high, dips by 0.8 V during the ramp; before IN rises QB is the node held high
+    held["q"] = dip(held["q"], times, 52e-9, 0.8)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH - 0.8)
+    held["qb"] = dip(held["qb"], times, 10e-9, 1.5)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH - 1.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 1.1), (1.1, 0.3)])
+def test_slew_latch_margin_takes_least_in_either_order(first, second):
+    times = steps(200e-9)
+    vssh = [rise + fall - 5.0 for rise, fall in zip(ramp(times, 50e-9, 1e9), ramp(times, 120e-9, 1e9, rise=False))]
+    # IN high from 20 ns: Q is held high through both ramps
+    held = table(times, [20e-9], [22e-9], vssh=vssh)
+    held["q"] = dip(dip(held["q"], times, 53e-9, first), times, 123e-9, second)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH - max(first, second))
+
+
+def test_slew_latch_margin_is_negative_in_the_wrong_state():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    never = table(times, [20e-9], [], vssh=vssh)
+    assert measure.slew_figures(never, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(-VH)
+
+
+def test_slew_needs_the_latch_nodes(tmp_path):
+    script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
+    write(tmp_path / "slew.txt", [[0, 0, 0, 0], [1e-9, 0, 0, 0]])
+    done = subprocess.run([sys.executable, str(script), "slew"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and "no column q" in done.stderr
 
 
 def test_function_counts_late_edges():
