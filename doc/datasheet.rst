@@ -159,10 +159,13 @@ with CLK stopped.
 Performance
 -----------
 
-The figures below are from the sign-off run of commit 8c5385a (the CI run of 2026-12-23), on the
-schematic netlists of the blocks (no layout is drawn yet), at the corners tt (1.80 V, 27 C, VH
-5.0 V), ss_cold (1.62 V, -40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay rows run
-at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V.
+The figures below are from the CI run of commit 67d278b on 2026-12-23, at the corners tt (1.80 V,
+27 C, VH 5.0 V), ss_cold (1.62 V, -40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay
+rows run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V.
+The core (the sinks, the VB divider, hsls_vmid, the mirror and the latch) is simulated from its
+extracted layout, and the pulse generator, the buffer and the sequencer from their schematics. The
+pulse current and the phase margin come from block benches on the schematics of the sinks and the
+mirror, with the extracted wire loads, and the core delay from the extracted core alone.
 
 .. list-table::
    :header-rows: 1
@@ -173,50 +176,63 @@ at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 a
      - Limit
      - Unit
    * - Delay IN to OUT, rising, 1 pF
-     - 0.72
-     - 1.70
+     - 1.08
+     - 2.61
      - 6
      - ns
    * - Delay IN to OUT, falling, 1 pF
-     - 0.97
-     - 1.98
+     - 1.66
+     - 3.66
      - 6
      - ns
-   * - Skew, rise less fall delay
-     - 0.20
-     - 0.31
+   * - Skew, fall less rise delay
+     - 0.57
+     - 1.05
      - 1.5
      - ns
+   * - Core delay, pulse gate to latch node
+     - 0.44
+     - 1.11
+     - 1.8
+     - ns
    * - Settled pulse current over ten times IREF
-     - 0.962
-     - 1.077
+     - 0.965
+     - 1.090
      - 0.7 to 1.3
-     -
+     - 
    * - Energy from VH less load charge, tt, VSSH 0 V
-     -
-     - 30.6
+     - 
+     - 39.0
      - 60
      - uW/MHz
    * - Static VH current, ff_hot, refresh paused
-     - 0.10
-     - 0.16
+     - 0.19
+     - 0.24
      - 1
      - uA
    * - Wilson loop phase margin
      - 84.3
-     - 85.7
+     - 85.4
      - at least 45
      - deg
    * - Latch upsets, VSSH at 1 V/ns and 2 V/ns, 30 seeds at 1 V/ns
-     -
+     - 
      - 0
      - 0
-     -
+     - 
+   * - Least latch margin while held, 1 V/ns, VH 4.5 to 5.5 V
+     - 4.45
+     - 5.39
+     - 
+     - V
    * - Start-up errors, VH ramps of 10 ns and 10 us, 30 seeds
-     -
+     - 
      - 0
      - 0
-     -
+     - 
+
+The latch margin is the least difference between the latch node held high and the one held low
+while VSSH ramps, over the 30 seeds at tt and the three corners.
 
 Device stress
 -------------
@@ -225,7 +241,8 @@ The stress bench ramps VSSH between 0 and 5 V at 2 V/ns with IN held high and lo
 just before and inside the ramps and the first edge after each falling ramp, and reads the
 voltage between every pair of terminals of every device of the IP. The ratings are those of the
 SkyWater SKY130 PDK documentation, Device Details, for the 5.0V/10.5V FETs, the 1.8V FETs and the
-MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. Figures are from @RUN@.
+MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. Figures are from the CI run of
+commit 67d278b.
 
 .. list-table::
    :header-rows: 1
@@ -236,12 +253,41 @@ MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. Figures are
      - ss_cold
      - ff_hot
      - Unit
-@STRESS@
+   * - g5v0d10v5 gate to source, drain or body
+     - 5.5
+     - 5.218
+     - 4.941
+     - 5.556
+     - V
+   * - drain-extended NMOS drain to source
+     - 10.5
+     - 6.499
+     - 6.148
+     - 6.725
+     - V
+   * - g5v0d10v5 PMOS drain to source
+     - 5.5
+     - 5.023
+     - 4.525
+     - 5.528
+     - V
+   * - 1.8 V FET pairs above VDDL
+     - 50
+     - 120.8
+     - 152.7
+     - 104.7
+     - mV
+   * - MiM capacitor
+     - 5.0
+     - 3.744
+     - 3.113
+     - 4.215
+     - V
 
 At VH of 5.5 V above VSSH, the top of its range, every device across the whole floating supply
-sits at its 5.5 V rating at rest, so any overshoot exceeds it. On the ff corners the latch node
-held high rises 52 mV above VH at the end of a falling ramp, and the buffer's nodes overshoot
-their rails by 6 to 37 mV at their edges. The thin-oxide figure is the gate-drain overshoot of
+sits at its 5.5 V rating at rest, so any overshoot exceeds it. At ff_hot the latch node held high
+rises 56 mV above VH at the end of a falling ramp, and the buffer's nodes overshoot their rails by
+about 6 to 37 mV at their edges. The thin-oxide figure is the gate-drain overshoot of
 ordinary static gates of the pulse generator at their edge rates. These three rows stay open.
 The design notes give the attempts made on each.
 
@@ -263,7 +309,7 @@ The set and reset sinks sit at the bottom as mirror images about the vertical ax
 replica sink between them, and the VB divider below. Each sink's Q3, Q4 and clamp copy of Q4 sit
 in isolated p-wells inside a deep n-well of their own at VDDL. The floating domain above them is
 one deep n-well at VH that holds the mirror, hsls_vmid and the latch. Its two halves are mirror
-images about the same axis, with the replica diode and the returns on the axis, and D, DX, the
+images about the same axis, with the replica diode and its return on the axis, and D, DX, the
 latch nodes and SN, RN run on routes of equal length. The latch p-well on VSSH is ringed by an n+
 ring at VH and a p+ ring at VSSH, which keep every p+ region on D or DX away from it, and a p+ ring
 at VSS surrounds the floating domain and, separately, the sinks and divider. A VSSH shield runs
@@ -272,9 +318,10 @@ scripts/layout_png.py (``make layout_png``).
 
 In signoff/hsls_core.toml the core has zero DRC errors and an LVS match, and the core bench,
 which drives the pulse gates through a 500 ohm source and loads the latch nodes with the buffer's
-first stage and its dummy,
-gives @CORE@. The whole-circuit benches in signoff/hsls.toml simulate the extracted core with the
-schematic netlists of the pulse generator, the buffer and the sequencer.
+first stage and its dummy, gives a delay of 0.44 to 1.11 ns from gate to latch node against the
+architecture's 1.8 ns budget (the same CI run). The whole-circuit benches in signoff/hsls.toml
+simulate the extracted core with the schematic netlists of the pulse generator, the buffer and the
+sequencer.
 
 Crossings
 ---------
@@ -338,7 +385,7 @@ following, for the reasons given:
 - The common-mode clamps are gated by a replica branch at unity gain instead of by the other
   side's mirror node, because cross-gated clamps regenerate and steer the whole common-mode
   current into one side.
-- The latch is driven push-pull, so both edges take the same path and the skew stays well under
+- The latch is driven push-pull, so both edges take the same path and the skew stays under
   1.5 ns.
 - A replica pulse follows every pulse, so the clamps restore both mirror nodes after a falling
   ramp of VSSH.
@@ -347,3 +394,6 @@ following, for the reasons given:
 - Each sink idles with its reference current flowing through a switched copy of the Wilson's
   input side (10 uA from VDDL a sink), which holds the Wilson's gate node at its settled level,
   so a pulse settles within about 1 ns without kicking the reference.
+- The mirror's outputs drive the latch through PMOS cascodes on a floating mid-rail, because at
+  VH of 5.5 V a falling ramp of VSSH leaves the mirror's gate nodes above VH and an output across
+  the whole floating supply would see up to 6.3 V.

@@ -179,10 +179,11 @@ n-well, which gave each mirror out node 2.7 fF to VSS. On a falling ramp that ch
 through the cascodes into the latch node held high. The deep n-well now extends under the lanes,
 the MIMs and the tracks below the mirror rows (0.6 fF left on each out node).
 
-With both changes the worst gate voltage is 5.55 V and the worst PMOS drain-source voltage 5.53 V
-at ff_hot. On a falling ramp D and DX still rise 0.78 to 0.81 V above VH through the junctions,
-and that step couples through the gate-drain capacitance of the output PMOS and the cascodes into
-the latch node held high, 52 mV above VH against the deliberately weak latch PMOS. In the buffer
+With both changes the worst gate voltage is 5.56 V and the worst PMOS drain-source voltage 5.53 V
+at ff_hot (the CI run of commit 67d278b). On a falling ramp D and DX still rise 0.78 to 0.82 V
+above VH through the junctions, and that step couples through the gate-drain capacitance of the
+output PMOS and the cascodes into the latch node held high, 56 mV above VH against the
+deliberately weak latch PMOS. In the buffer
 the input of the output stage overshoots VH by 37 mV at a set, and the output of the dummy chain's
 first stage falls 28 mV below VSSH when it switches inside a rising ramp. Both effects scale with
 the edge rate and cannot be brought to zero while VH is 5.5 V above VSSH, which equals the device

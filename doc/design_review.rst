@@ -165,7 +165,7 @@ benches.
      - Each output group drives its node through a PMOS cascode on the floating mid-rail VM
        (hsls_vmid), and long weak PMOS gated by VM return D and DX to VH after a ramp.
      - stress rows at every corner; the mirror outputs now see at most 4.7 V, and the gate row
-       stays open at 5.55 V (ff_hot) on the latch node's overshoot
+       stays open at 5.56 V (ff_hot) on the latch node's overshoot
    * - The first set or reset after a falling ramp drags Q about 0.2 V below VSSH and lifts QB
        0.2 V above VH, through the gate-drain capacitance of output PMOS that are still off: 5.69
        to 5.72 V on the latch and on the buffer's first stage.

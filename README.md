@@ -7,7 +7,9 @@ pulse-triggered SR latch: each edge of IN becomes a short current pulse from an 
 current mirror, a floating PMOS mirror carries the pulse into the floating domain, and the pulse
 sets or resets a symmetric latch. A replica branch and unity-gain clamps keep the latch still while
 the switch node slews, and a small sequencer resets the latch on enable and refreshes it every 64
-clocks. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+clocks. The core, from the sinks to the latch, is drawn by one Magic script
+([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its extraction. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst), and the design notes and review are in [doc/](doc).
 
 ```
               VDDL domain (ground referred)          |  floating domain, one deep n-well at VH, p-well at VSSH
@@ -19,82 +21,111 @@ clocks. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
  IN  -------------> +---------------+ SETG +-----------+  DS  +-------------+ SP,SN +------------+ Q,QB +-------------+
                     | hsls_pulsegen |----->| hsls_sink |----->| hsls_mirror |------>| hsls_latch |----->| hsls_buffer |--> OUT
  IREF <------------ |  IREF diode,  | RSTG +-----------+  DR  |  diodes,    | RP,RN |  push-pull |      |  tapered,   |   1 pF
-                    |  edge to pulse|----->| hsls_sink |----->|  outputs,   |------>|  drive     |      |  QB dummy   |   to VSSH
-                    |  boosted gates| REPG +-----------+  DX  |  replica,   |       +------------+      +-------------+
-                    |               |----->| replica   |----->|  clamps     |
-                    +---------------+      | sink      |      +-------------+
-                                    VB --> +-----------+
-                    +------------+
-              VH -->| hsls_vbias |--> VB = VH/2
-                    +------------+
+                    |  edge to pulse|----->| hsls_sink |----->|  cascoded   |------>|  drive     |      |  QB dummy   |   to VSSH
+                    |  boosted gates| REPG +-----------+  DX  |  outputs,   |       +------------+      +-------------+
+                    |               |----->| replica   |----->|  replica,   |
+                    +---------------+      | sink      |      |  clamps     |<-- VM
+                                    VB --> +-----------+      +-------------+
+                    +------------+                            +------------+
+              VH -->| hsls_vbias |--> VB = VH/2         VH -->| hsls_vmid  |--> VM, a third of VH above VSSH
+                    +------------+                            +------------+
 ```
 
 ## Results
 
-Figures from `signoff run signoff/hsls.toml` on commit 8c5385a (the CI run of 2026-12-23 on 8
-cores), at the corners tt, ss_cold and ff_hot, with the delay rows at -40 C and 125 C and at VSSH
-of 0 and 5 V. Every block is simulated from its schematic netlist; no layout is drawn yet.
+Figures from `signoff run signoff/hsls_core.toml` and `signoff run signoff/hsls.toml` on commit
+67d278b (the CI run of 2026-12-23 on 8 cores), at the corners tt, ss_cold and ff_hot, with the
+delay rows at -40 C and 125 C and at VSSH of 0 and 5 V.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Delay, rising, 1 pF | at most 6 ns | 1.70 ns | ss_cold, 125 C, VSSH 0 V | met on the schematic |
-| Delay, falling, 1 pF | at most 6 ns | 1.98 ns | ss_cold, 125 C, VSSH 0 V | met on the schematic |
-| Missed or extra edges, 20 MHz | 0 | 0 | every corner | met on the schematic |
-| Skew | at most 1.5 ns | 0.31 ns | ff_hot, 125 C, VSSH 0 V | met on the schematic |
-| Latch upsets at 1 V/ns | 0 | 0 | every corner | met on the schematic |
-| Latch upsets at 1 V/ns, 30 seeds | 0 | 0 | tt | met on the schematic |
-| Settled pulse current, lowest | at least 0.7 | 0.962 | ss_cold, VSSH 0 V | met on the schematic |
-| Settled pulse current, highest | at most 1.3 | 1.077 | ff_hot, VSSH 0 V | met on the schematic |
-| Energy from VH less load charge | at most 60 uW/MHz | 30.6 uW/MHz | tt | met on the schematic |
-| Static VH current, IN low | at most 1 uA | 0.163 uA | ff_hot, VSSH 5 V | met on the schematic |
-| Static VH current, IN high | at most 1 uA | 0.129 uA | ff_hot, VSSH 5 V | met on the schematic |
-| Start-up errors, 10 ns and 10 us ramps | 0 | 0 | every corner, and 30 seeds at tt | met on the schematic |
-| Function errors, whole circuit | 0 | 0 | every corner | met on the schematic |
-| Wilson loop phase margin | at least 45 deg | 84.3 deg | ss_cold | met on the schematic |
-| Delay, stretch | at most 4 ns | 1.98 ns | ss_cold, 125 C | met on the schematic |
-| Latch upsets at 2 V/ns, stretch | 0 | 0 | every corner | met on the schematic |
-| Model delay error | at most 10% | | | open, the model is not built |
-| Sequencer bench, reset test, routing and slack | | | | open, not built |
+The whole-circuit benches simulate hsls_core (the sinks, the VB divider, hsls_vmid, the mirror and
+the latch) from its extracted layout, with the pulse generator, the buffer and the sequencer from
+their schematic netlists. The sign-off labels every such row "on the schematic", because part of
+the circuit is a schematic; the table gives what each row ran on. The pulse and Wilson benches
+instantiate the sinks and the mirror directly and run on their schematics, with the extracted
+wire loads in their own decks.
+
+| Row | Limit | Worst | Where | Run on | Status |
+|---|---|---|---|---|---|
+| Delay, rising, 1 pF | at most 6 ns | 2.611 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
+| Delay, falling, 1 pF | at most 6 ns | 3.664 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
+| Missed or extra edges, 20 MHz | 0 | 0 | every corner | extracted | met |
+| Skew | at most 1.5 ns | 1.054 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
+| Core delay, gate to latch node, 500 ohm source | at most 1.8 ns | 1.106 ns | ss, VSSH 0 V | extracted, core alone | met |
+| Latch upsets at 1 V/ns | 0 | 0 | every corner | extracted | met |
+| Latch upsets at 1 V/ns, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
+| Settled pulse current, lowest | at least 0.7 | 0.9651 | ss_cold, VSSH 5 V | schematic | met |
+| Settled pulse current, highest | at most 1.3 | 1.09 | ff_hot, VSSH 0 V | schematic | met |
+| Energy from VH less load charge | at most 60 uW/MHz | 39.05 uW/MHz | tt | extracted | met |
+| Static VH current, IN low | at most 1 uA | 0.2368 uA | ff_hot, VSSH 5 V | extracted | met |
+| Static VH current, IN high | at most 1 uA | 0.2167 uA | ff_hot, VSSH 5 V | extracted | met |
+| Start-up errors, 10 ns ramp | 0 | 0 | every corner | extracted | met |
+| Start-up errors, 10 ns ramp, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
+| Start-up errors, 10 us ramp | 0 | 0 | every corner | extracted | met |
+| Start-up errors, 10 us ramp, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
+| Function errors, whole circuit, typical | 0 | 0 | tt | extracted | met |
+| Function errors, whole circuit | 0 | 0 | every corner | extracted | met |
+| Wilson loop phase margin | at least 45 deg | 84.3 deg | ss_cold | schematic | met |
+| g5v0d10v5 gate to source, drain or body | at most 5.5 V | 5.556 V | ff_hot | extracted | open, listed in signoff/pending |
+| Drain-extended NMOS drain to source | at most 10.5 V | 6.725 V | ff_hot | extracted | met |
+| g5v0d10v5 PMOS drain to source | at most 5.5 V | 5.528 V | ff_hot | extracted | open, listed in signoff/pending |
+| Thin-oxide pairs above VDDL | at most 50 mV | 152.7 mV | ss_cold | extracted | open, listed in signoff/pending |
+| MIM capacitor voltage | at most 5 V | 4.215 V | ff_hot | extracted | met |
+| Delay, rising, stretch | at most 4 ns | 2.611 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
+| Delay, falling, stretch | at most 4 ns | 3.664 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
+| Latch upsets at 2 V/ns, stretch | 0 | 0 | every corner | extracted | met, printed |
+| Model delay error | at most 10% | | | model | open, the model is not built |
+| Sequencer bench, reset test, routing and slack | | | | | open, not built |
 
 The orders of power-up that the datasheet rules out are printed as the project's own stretch rows.
-With EN high through the VH ramp and CLK running, OUT was low with IN low at the end of every run.
-A refresh after VH was valid came in every run but the 10 us ramp at ss_cold, where the 4 ns time
-step of the bench put the simulated sequencer one clock late and no refresh came before the end. That
-run is not valid and stands in the pending list. With CLK stopped, OUT stayed high with IN low at tt
-and ss_cold, where the latch powered up set.
+With EN high through the VH ramp and CLK running, OUT was low with IN low at the end of every run,
+and a refresh after VH was valid came in every run. With CLK stopped, OUT stayed high with IN low
+at every corner, where the latch powered up set.
 
 ## Use
 
-The project needs ngspice, Yosys (with read_slang), Python 3 with pytest, the sky130A kit under
-`PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a
-run that ends in `SIGNOFF PASS` is signed off. While any row or part is open, `signoff run` ends in
+The project needs ngspice, Yosys (with read_slang), Magic, Netgen, Python 3 with NumPy and
+pytest, KLayout's Python module for the layout plot, the sky130A kit under `PDK_ROOT`, and
+`signoff`, the sign-off command that judges every row of the specification. Only a run that ends
+in `SIGNOFF PASS` is signed off. While any row or part is open, `signoff run` ends in
 `SIGNOFF OPEN` and the open items stand in [signoff/pending](signoff/pending).
+
+Draw the core from layout/hsls_core.tcl (into build/layout) and plot it:
+
+    make layout
+    make layout_png
+
+Run each block's shortest bench at the crossings of the ranges, outside CI (the datasheet records
+the results):
+
+    make crossings
 
 Run the whole circuit at typical and print its figures:
 
     make sim
 
-Run the tests (the sequencer netlist is built from source, the measurement code is tested, the
-whole sign-off runs, and the pending list is printed):
+Run the tests (the sequencer netlist and the layout are built from source, the measurement code
+is tested, both sign-off configurations run, and the pending list is printed):
 
     make check
 
 ## Benches
 
 Each bench's time in the same CI run: the number of runs, the sum of their wall times while up to
-eight ran side by side, and the longest single run. The whole sign-off took 29 minutes.
+eight ran side by side, and the longest single run. The whole of `.ci/run` took 11 minutes 15 seconds, of which the sign-off of the whole circuit took 11 minutes.
 
 | Bench | Runs | Sum of runs (s) | Longest run (s) |
 |---|---|---|---|
-| delay | 12 | 1091 | 152 |
-| slew | 33 | 1861 | 104 |
-| slew2 | 3 | 256 | 95 |
-| pulse | 6 | 102 | 23 |
-| energy | 1 | 173 | 173 |
-| static | 2 | 53 | 28 |
-| startup_ns | 33 | 2949 | 133 |
-| startup_us | 33 | 3522 | 121 |
-| function | 3 | 1458 | 533 |
-| wilson | 3 | 3 | 1 |
-| early_ns | 3 | 525 | 179 |
-| early_us | 3 | 1089 | 381 |
+| delay | 12 | 535 | 70 |
+| early_ns | 3 | 206 | 72 |
+| early_us | 3 | 575 | 195 |
+| energy | 1 | 51 | 51 |
+| function | 3 | 615 | 213 |
+| pulse | 6 | 40 | 7 |
+| slew | 33 | 652 | 25 |
+| slew2 | 3 | 50 | 17 |
+| startup_ns | 33 | 743 | 26 |
+| startup_us | 33 | 1053 | 39 |
+| static | 2 | 15 | 7 |
+| stress | 3 | 100 | 35 |
+| wilson | 3 | 2 | 1 |
+| core, in signoff/hsls_core.toml | 6 | 30 | 6 |
