@@ -326,7 +326,8 @@ sequencer.
 Crossings
 ---------
 
-Each block's shortest bench was run once outside CI (``make crossings``) on commit 336e243, at the
+Each block's shortest bench was run once outside CI, by the commands that ``make crossings`` runs,
+on commit 336e243, at the
 crossings of the ranges. The delay bench runs at -40 C and 125 C whatever the corner's own
 temperature, so its ss_hot and ff_cold runs repeat ss_cold and ff_hot. Every block worked at every
 crossing, and every row met its limit except the open stress rows.
