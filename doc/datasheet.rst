@@ -318,8 +318,8 @@ scripts/layout_png.py (``make layout_png``).
 
 In signoff/hsls_core.toml the core has zero DRC errors and an LVS match, and the core bench,
 which drives the pulse gates through a 500 ohm source and loads the latch nodes with the buffer's
-first stage and its dummy, gives a delay of 0.44 to 1.11 ns from gate to latch node against the
-architecture's 1.8 ns budget (the same CI run). The whole-circuit benches in signoff/hsls.toml
+first stage and its dummy, gives a delay of 0.44 to 1.11 ns from gate to latch node against a
+delay budget of 1.8 ns for the core (the same CI run). The whole-circuit benches in signoff/hsls.toml
 simulate the extracted core with the schematic netlists of the pulse generator, the buffer and the
 sequencer.
 

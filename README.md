@@ -42,7 +42,9 @@ the latch) from its extracted layout, with the pulse generator, the buffer and t
 their schematic netlists. The sign-off labels every such row "on the schematic", because part of
 the circuit is a schematic; the table gives what each row ran on. The pulse and Wilson benches
 instantiate the sinks and the mirror directly and run on their schematics, with the extracted
-wire loads in their own decks.
+wire loads in their own decks. The device stress rows are the project's own, against the ratings
+of the kit's devices, and the core delay row is the core's own, against its delay budget of
+1.8 ns.
 
 | Row | Limit | Worst | Where | Run on | Status |
 |---|---|---|---|---|---|
@@ -50,7 +52,7 @@ wire loads in their own decks.
 | Delay, falling, 1 pF | at most 6 ns | 3.664 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
 | Missed or extra edges, 20 MHz | 0 | 0 | every corner | extracted | met |
 | Skew | at most 1.5 ns | 1.054 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
-| Core delay, gate to latch node, 500 ohm source | at most 1.8 ns | 1.106 ns | ss, VSSH 0 V | extracted, core alone | met |
+| Core delay, gate to latch node, 500 ohm source | at most 1.8 ns | 1.106 ns | ss, -40 C, VSSH 0 V | extracted, core alone | met |
 | Latch upsets at 1 V/ns | 0 | 0 | every corner | extracted | met |
 | Latch upsets at 1 V/ns, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
 | Settled pulse current, lowest | at least 0.7 | 0.9651 | ss_cold, VSSH 5 V | schematic | met |
