@@ -189,6 +189,16 @@ first stage falls 28 mV below VSSH when it switches inside a rising ramp. Both e
 the edge rate and cannot be brought to zero while VH is 5.5 V above VSSH, which equals the device
 rating. The stress_gate and stress_pfet_drain rows stay open with these figures.
 
+Slew benches under mismatch
+---------------------------
+
+Once the probes of schematic device names left the slew benches, so that they run on the
+extracted core, the benches wrote only IN, OUT and VSSH. The 30 mismatch samples then printed
+identical counts of zero, and the sign-off stopped the slew_mismatch row as showing no effect of
+mismatch. The benches now also write Q and QB, and print the least difference between the latch
+node held high and the one held low while IN is held (4.90 to 4.95 V over the 30 samples at tt
+in the CI run of commit 67d278b).
+
 Pulse generator stress
 ----------------------
 
