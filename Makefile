@@ -7,7 +7,8 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS = $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist layout layout_png sim crossings test signoff pending check clean tools
+.PHONY: all netlist layout layout_png sim crossings curves model records record_dcd record_spread test signoff pending \
+	check clean tools
 
 all: netlist
 
@@ -56,6 +57,45 @@ CROSSINGS = ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low
 crossings: netlist layout
 	signoff sim benches/crossings.toml pulse wilson delay stress --corner $(CROSSINGS) --samples 0 --out build/crossings
 
+# datasheet delay curves, each corner with its own temperature from signoff/hsls.limits.toml, outside CI
+CURVE_CORNERS = tt:27 ss_cold:-40 ff_hot:125
+CURVE_NAMES = $(foreach point,$(CURVE_CORNERS),$(firstword $(subst :, ,$(point))))
+CURVE_VSSH = 0,1.25,2.5,3.75,5
+CURVE_TEMPS = -40,27,125
+CURVE_LOADS = 0.25p,0.5p,1p,2p,4p
+
+curves: netlist layout
+	corners=$$(echo $(CURVE_NAMES) | tr ' ' ,); \
+	signoff sim signoff/hsls.toml delay --corner $$corners --at vssh=$(CURVE_VSSH) --at temp=$(CURVE_TEMPS) \
+	  --out build/curves/vssh_temp -j 3
+	for point in $(CURVE_CORNERS); do \
+	  signoff sim signoff/hsls.toml delay --corner $${point%%:*} --at temp=$${point#*:} --at vssh=0 \
+	    --at cload=$(CURVE_LOADS) --out build/curves/load_$${point%%:*} -j 3; done
+	$(PYTHON) scripts/delay_curves.py --limits signoff/hsls.limits.toml --corners $$(echo $(CURVE_NAMES) | tr ' ' ,) \
+	  --vssh=$(CURVE_VSSH) --temps=$(CURVE_TEMPS) --loads=$(CURVE_LOADS) \
+	  --vssh-temp build/curves/vssh_temp/spec/values.csv \
+	  --load $(foreach name,$(CURVE_NAMES),build/curves/load_$(name)/spec/values.csv) \
+	  --vssh-temp-png doc/delay_vs_vssh_temp.png --load-png doc/delay_vs_load.png --csv build/curves/delay_curves.csv
+
+# the model at the three corners, and its long records, outside CI
+MODEL_RUNS = build/records/model/spec/model
+
+model: netlist layout
+	rm -rf build/records/model
+	signoff sim signoff/hsls.toml model --corner tt,ss_cold,ff_hot --out build/records/model -j 3
+
+records: record_dcd record_spread
+
+record_dcd: model
+	$(PYTHON) model/records.py dcd $(MODEL_RUNS)/tt/model.json $(MODEL_RUNS)/ss_cold/model.json \
+	  $(MODEL_RUNS)/ff_hot/model.json --csv build/records/dcd.csv
+
+record_spread: model
+	rm -rf build/records/stages
+	signoff sim benches/records.toml model_stages --corner tt --samples 30 --out build/records/stages -j 4
+	$(PYTHON) model/records.py spread $(MODEL_RUNS)/tt/model.json build/records/stages/spec/model_stages \
+	  --json build/records/spread.json
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -75,3 +115,15 @@ check: netlist layout test
 
 clean:
 	rm -rf build spec
+
+# sequencer logic and flow, the scripts of their benches
+.PHONY: seq_tb seq_reset flow
+
+seq_tb:
+	bash scripts/seq_tb.sh
+
+seq_reset:
+	bash scripts/seq_reset.sh
+
+flow:
+	bash scripts/seq_flow.sh

@@ -4,6 +4,7 @@ hsls delay, IN at 20 MHz into 1 pF, EN low
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vssh=0
+.param cload=1p
 
 Vvdd vddl 0 {vdd}
 Vvssh vssh 0 {vssh}
@@ -15,7 +16,7 @@ Vfirst in_source pattern pwl(0 {vdd} 5n {vdd} 5.1n 0)
 Ven en_source 0 0
 Vclk clk_source 0 0
 
-Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
+Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture cload={cload}
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt hsls_fixture VDDL VSSH VH IN_SOURCE EN_SOURCE CLK_SOURCE IN EN CLK OUT
+.subckt hsls_fixture VDDL VSSH VH IN_SOURCE EN_SOURCE CLK_SOURCE IN EN CLK OUT cload=1p
 * input drivers from the low-side logic
 Xin IN_SOURCE 0 0 VDDL VDDL IN sky130_fd_sc_hd__buf_2
 Xen EN_SOURCE 0 0 VDDL VDDL EN sky130_fd_sc_hd__buf_2
@@ -10,7 +10,7 @@ Iref IREF 0 10u
 Xdut VDDL 0 VSSH VH IN EN CLK IREF OUT hsls
 
 * pre-driver load
-Cload OUT VSSH 1p
+Cload OUT VSSH {cload}
 
 * well junctions of the floating core: deep n-well to substrate, p-well to deep n-well
 Xdnw 0 VH sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250

@@ -253,3 +253,43 @@ integration and trtol=1 also gave 0.966 us in the sequencer alone. The benches i
 marker source that puts breakpoints 0.2 to 2 ns after every clock edge, which bounds the step
 where the flip-flops switch and nowhere else. The second strobe comes at
 966 ns at ss_cold, and the run took 5 minutes.
+
+Flip stage of the delay model
+-----------------------------
+
+The model first took the latch flip as the latch node's charge over the settled pulse current,
+C (VH/2) / (k N IREF - I_l). Fitted to the core at tt it needed a latch current I_l of 480 to
+510 uA against 600 uA of drive, because the flip time barely moves with IREF (0.58 ns at 8 uA,
+0.53 ns at 12 uA). The latch flips during the surge, not in the settled pulse. The flip stage is
+now Q_f / (k (I_s + N IREF)) with a surge current I_s, which came out at 320 to 400 uA at tt,
+close to the surge that the architecture budgets.
+
+Gate drive of the core deck
+---------------------------
+
+The model's core deck first drove both gates with one level and one rise time, the lower level and
+the slower rise of the two edges. With the reset gate's bottom-plate driver shrunk to a quarter,
+the set path then took the slow reset rise and the model read the rising edge 12% slow against the
+whole circuit, while the falling edge agreed within 1%. Each gate now gets its own level and rise
+from the pulse generator.
+
+Delay against VSSH
+------------------
+
+The delay sweep of the datasheet falls by 0.17 to 0.4 ns from VSSH 0 to 1.25 V and by only 0.05 to
+0.14 ns from 1.25 to 5 V. With VSSH low the cascode gate VB is only about 2.3 to 2.8 V above
+ground, so the pulse transistor works in triode under the cascode and the surge is weaker. A
+straight line in VSSH through the 0 and 5 V points would read about 5% slow at 2.5 V. The sink
+and flip stages carry w(VSSH) = (1 + s exp(-VSSH/V_w)) / (1 + s), fitted to the core at 0, 1.25
+and 5 V, and the model is compared with the whole circuit at 0, 2.5 and 5 V.
+
+A circuit fault for the model
+-----------------------------
+
+The model's stage decks wire each block to its next stage, so a slip inside a block moves the
+stage delays and the whole circuit's delay alike, and the model still agrees. This was tried with
+the first buffer stage's widths swapped, its NMOS at l=2, the reset gate's bottom-plate driver at
+a quarter and at an eighth of its width, the replica delay plate at 28 um in place of 2.8 um, the
+fall delay plate at a quarter of its area and the set gate's precharge switch held on: the model
+followed each within 6% at tt. Only a slip in how the blocks are joined escapes the stage decks,
+so the planted fault for model_delay swaps Q and QB at the buffer's input in the top level.

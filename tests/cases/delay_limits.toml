@@ -1,0 +1,18 @@
+kind = "models"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {vh = 5.0}
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+params = {vh = 4.5}
