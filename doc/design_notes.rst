@@ -268,7 +268,7 @@ Gate drive of the core deck
 ---------------------------
 
 The model's core deck first drove both gates with one level and one rise time, the lower level and
-the slower rise of the two edges. With the reset gate's bottom-plate driver shrunk to a quarter,
+the slower rise of the two edges. With the reset gate's bottom-plate driver shrunk to an eighth,
 the set path then took the slow reset rise and the model read the rising edge 12% slow against the
 whole circuit, while the falling edge agreed within 1%. Each gate now gets its own level and rise
 from the pulse generator.
@@ -289,7 +289,8 @@ A circuit fault for the model
 The model's stage decks wire each block to its next stage, so a slip inside a block moves the
 stage delays and the whole circuit's delay alike, and the model still agrees. This was tried with
 the first buffer stage's widths swapped, its NMOS at l=2, the reset gate's bottom-plate driver at
-a quarter and at an eighth of its width, the replica delay plate at 28 um in place of 2.8 um, the
-fall delay plate at a quarter of its area and the set gate's precharge switch held on: the model
-followed each within 6% at tt. Only a slip in how the blocks are joined escapes the stage decks,
-so the planted fault for model_delay swaps Q and QB at the buffer's input in the top level.
+an eighth of its width, the replica delay plate at 28 um in place of 2.8 um and the set gate's
+precharge switch held on: the model followed each within 6% at tt (2.4% at ss_cold for the
+precharge switch). With the fall delay plate at a quarter of its area the whole circuit's delay
+moved by less than 0.3%. Only a slip in how the blocks are joined escapes the stage decks, so the
+planted fault for model_delay swaps Q and QB at the buffer's input in the top level.

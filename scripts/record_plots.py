@@ -64,7 +64,7 @@ def draw(dcd, spread, output, caption):
                   label=f"{corner}, {temp:g} C")
     left.set_xlabel("Duty of IN (%)")
     left.set_ylabel("Fall less rise delay (ns)")
-    left.set_title("DCD, 100 kHz carrier", fontsize=10)
+    left.set_title("DCD, 100 kHz, VSSH following OUT", fontsize=10)
     left.legend(fontsize=6, ncol=1)
     left.grid(alpha=0.3)
 

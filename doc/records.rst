@@ -1,0 +1,132 @@
+Long records of the delay model
+===============================
+
+Two records are too long for the transistors and are run on the delay model (model/hsls_model.py,
+described in the datasheet under Delay model). Both were run on 2026-12-23 from 09:08 to 09:13 UTC
+on commit 8df4d13, with a clean tree, by
+
+::
+
+    make records
+
+which runs ``make model`` (the model bench at tt, ss_cold and ff_hot through ``signoff sim``, into
+build/records/model), then model/records.py for each record. The model's parameters are those
+that the bench fitted in that run at each corner. In the same run the model agreed with the whole
+circuit within 1.85% at tt, 2.29% at ss_cold and 1.03% at ff_hot, at VSSH 0, 2.5 and 5 V.
+doc/model_records.png is drawn from the two records by scripts/record_plots.py.
+
+.. image:: model_records.png
+
+Duty-cycle distortion
+---------------------
+
+IN is a PWM signal on a 100 kHz carrier, at every duty from 1 to 99% in steps of 1%. The switch
+node follows OUT as it would under the high-side switch that hsls drives: each rising edge of IN
+is taken with VSSH at 0 V and each falling edge with VSSH at 5 V. The output's high time is the
+input's high time less the rising delay plus the falling delay. Each corner runs at -40 C, at its
+own temperature and at 125 C, at its own VDDL and VH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Fall less rise delay (ns)
+     - DCD (% of the period)
+   * - tt
+     - -40
+     - 0.423
+     - 0.0042
+   * - tt
+     - 27
+     - 0.422
+     - 0.0042
+   * - tt
+     - 125
+     - 0.421
+     - 0.0042
+   * - ss_cold
+     - -40
+     - 0.242
+     - 0.0024
+   * - ss_cold
+     - 125
+     - 0.235
+     - 0.0023
+   * - ff_hot
+     - -40
+     - 0.480
+     - 0.0048
+   * - ff_hot
+     - 125
+     - 0.528
+     - 0.0053
+
+OUT is high for longer than IN by the amounts in the table, and the distortion is the same at
+every duty to within 1e-14%, because the model's delays do not depend on the time since the last
+edge. At 1% and 99% the shorter phase lasts 100 ns. The model takes 20 ns as the least time
+between edges, for a 5 ns pulse, its 1.5 ns replica and the recovery of node D (the delay bench
+runs edges 25 ns apart on the transistors), so no point of the record fell outside the model's
+range and the record has no failure. The model leaves out a refresh strobe that coincides with an
+IN edge (the function bench's race case runs that on the transistors) and an edge that arrives
+while VSSH is still slewing (the slew benches).
+
+Delay spread over mismatch
+--------------------------
+
+The stage decks of the model (``signoff sim benches/records.toml model_stages --corner tt
+--samples 30``, seeds 1 to 30, in the same run) give each stage's delay in 30 mismatch samples at
+tt. Their relative deviations give each stage's spread and the correlations between the stages.
+The record draws 100000 sets of deviations from a normal distribution with that covariance (seed
+1) and applies them to the model's own stage delays at tt, VSSH 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Sigma, rising edge (%)
+     - Sigma, falling edge (%)
+   * - Pulse generator
+     - 0.87
+     - 2.47
+   * - Sink, gate to node D
+     - 0.48
+     - 0.64
+   * - Latch flip, node D to the latch node
+     - 1.39
+     - 2.67
+   * - Buffer
+     - 0.57
+     - 0.49
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal (ns)
+     - Mean (ns)
+     - Sigma (ps)
+     - Worst of 100000 (ns)
+     - Over the limit
+   * - Rising delay
+     - 1.799
+     - 1.799
+     - 10.2
+     - 1.841
+     - 0 (6 ns)
+   * - Falling delay
+     - 2.654
+     - 2.653
+     - 38.0
+     - 2.822
+     - 0 (6 ns)
+   * - Skew
+     - 0.854
+     - 0.854
+     - 38.2
+     - 1.019
+     - 0 (1.5 ns)
+
+The falling edge spreads almost four times as much as the rising one, in its pulse generator and
+latch flip stages. No draw came near a limit, and the record has no failure. With 30 samples each
+stage's sigma is known to within about 13% (one sigma of the estimate).

@@ -85,8 +85,9 @@ at every corner, where the latch powered up set.
 
 ## Use
 
-The project needs ngspice, Yosys (with read_slang), Magic, Netgen, Python 3 with NumPy and
-pytest, KLayout's Python module for the layout plot, the sky130A kit under `PDK_ROOT`, and
+The project needs ngspice, Yosys (with read_slang), Magic, Netgen, Icarus Verilog, OpenROAD with
+its stock flow scripts under `FLOW_HOME`, Python 3 with NumPy and pytest, KLayout's Python module
+for the layout plot, matplotlib for the datasheet's curves, the sky130A kit under `PDK_ROOT`, and
 `signoff`, the sign-off command that judges every row of the specification. Only a run that ends
 in `SIGNOFF PASS` is signed off. While any row or part is open, `signoff run` ends in
 `SIGNOFF OPEN` and the open items stand in [signoff/pending](signoff/pending).
@@ -104,6 +105,21 @@ the results):
 Run the whole circuit at typical and print its figures:
 
     make sim
+
+Run the sequencer's testbench and reset test in Icarus, and its OpenROAD flow at 100 MHz with
+the slow and fast corners:
+
+    make seq_tb
+    make seq_reset
+    make flow
+
+Fit the delay model at the three corners, run its two long records (duty-cycle distortion over
+1 to 99% PWM on a 100 kHz carrier, and delay spread over mismatch draws), and sweep the delay for
+the datasheet's curves, all outside CI ([doc/records.rst](doc/records.rst) records the results):
+
+    make model
+    make records
+    make curves
 
 Run the tests (the sequencer netlist and the layout are built from source, the measurement code
 is tested, both sign-off configurations run, and the pending list is printed):
