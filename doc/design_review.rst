@@ -139,7 +139,8 @@ held, with the fix that the design carries and the bench or run that covers it.
      - serious
      - The datasheet requires EN to stay high and CLK to run for at least seven clock cycles
        after EN rises, until the second strobe.
-     - datasheet rule; the sequencer bench is not built yet
+     - datasheet rule; the sequencer testbench runs EN toggled inside the start-up window and a
+       stopped clock
 
 Review of the first build
 -------------------------
