@@ -159,13 +159,15 @@ with CLK stopped.
 Performance
 -----------
 
-The figures below are from the CI run of commit 67d278b on 2026-12-23, at the corners tt (1.80 V,
+The figures below are from the CI run of commit 6d706fa on 2026-12-23, at the corners tt (1.80 V,
 27 C, VH 5.0 V), ss_cold (1.62 V, -40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay
 rows run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V.
-The core (the sinks, the VB divider, hsls_vmid, the mirror and the latch) is simulated from its
-extracted layout, and the pulse generator, the buffer and the sequencer from their schematics. The
-pulse current and the phase margin come from block benches on the schematics of the sinks and the
-mirror, with the extracted wire loads, and the core delay from the extracted core alone.
+The last column says what each figure was simulated on. "Extracted core" means the core (the
+sinks, the VB divider, hsls_vmid, the mirror and the latch) from its extracted layout, with the
+pulse generator, the buffer and the sequencer from their schematics. The pulse current and the
+phase margin come from block benches on the schematics of the sinks and the mirror, with the
+extracted wire loads, and the core delay from the extracted core alone. The model's figures are
+described under Delay model.
 
 .. list-table::
    :header-rows: 1
@@ -175,64 +177,337 @@ mirror, with the extracted wire loads, and the core delay from the extracted cor
      - Max
      - Limit
      - Unit
+     - From
    * - Delay IN to OUT, rising, 1 pF
      - 1.08
      - 2.61
      - 6
      - ns
+     - extracted core
    * - Delay IN to OUT, falling, 1 pF
      - 1.66
      - 3.66
      - 6
      - ns
+     - extracted core
    * - Skew, fall less rise delay
      - 0.57
      - 1.05
      - 1.5
      - ns
+     - extracted core
    * - Core delay, pulse gate to latch node
      - 0.44
      - 1.11
      - 1.8
      - ns
+     - extracted core alone
    * - Settled pulse current over ten times IREF
      - 0.965
      - 1.090
      - 0.7 to 1.3
-     - 
+     -
+     - schematic
    * - Energy from VH less load charge, tt, VSSH 0 V
-     - 
+     -
      - 39.0
      - 60
      - uW/MHz
+     - extracted core
    * - Static VH current, ff_hot, refresh paused
      - 0.19
      - 0.24
      - 1
      - uA
+     - extracted core
    * - Wilson loop phase margin
      - 84.3
      - 85.4
      - at least 45
      - deg
+     - schematic
    * - Latch upsets, VSSH at 1 V/ns and 2 V/ns, 30 seeds at 1 V/ns
-     - 
+     -
      - 0
      - 0
-     - 
+     -
+     - extracted core
    * - Least latch margin while held, 1 V/ns, VH 4.5 to 5.5 V
      - 4.45
      - 5.39
-     - 
+     -
      - V
+     - extracted core
    * - Start-up errors, VH ramps of 10 ns and 10 us, 30 seeds
-     - 
+     -
      - 0
      - 0
-     - 
+     -
+     - extracted core
+   * - Function errors, whole circuit with sequencer
+     -
+     - 0
+     - 0
+     -
+     - extracted core
+   * - Model delay error against the whole circuit
+     - 1.03
+     - 2.29
+     - 10
+     - %
+     - model against extracted core
+   * - Jitter, RMS (estimate)
+     - 0.32
+     - 0.42
+     -
+     - ps
+     - model, from .noise
 
 The latch margin is the least difference between the latch node held high and the one held low
 while VSSH ramps, over the 30 seeds at tt and the three corners.
+
+Delay curves
+------------
+
+The curves are made by ``make curves`` on commit 153a510: the delay bench at tt, ss_cold and
+ff_hot, with VSSH from 0 to 5 V and the temperature at -40, 27 and 125 C (each corner at its own
+VDDL and VH), and with the load from 0.25 to 4 pF at each corner's own temperature. The core is
+simulated from its extracted layout. scripts/delay_curves.py draws them from the sweeps.
+
+.. image:: delay_vs_vssh_temp.png
+
+.. image:: delay_vs_load.png
+
+The delay is longest with VSSH at 0 V at every corner and temperature. Below about 1.25 V the
+cascode gate VB, half of VSSH + VH, leaves the pulse transistor in triode, and the surge that
+discharges node D is weaker. Above that the delay falls only slowly with VSSH. At 4 pF the falling
+delay at ss_cold, -40 C, is 4.04 ns. Each picofarad above 1 pF adds 0.13 to 0.25 ns.
+
+Delay model
+-----------
+
+model/hsls_model.py gives the delay of each edge as the sum of four stages in series, each a
+formula with a few parameters. The set path gives the rising edge and the reset path the falling
+edge, each with its own parameters.
+
+::
+
+    t_edge      = t_generator + t_sink + t_flip + t_buffer
+    t_generator = a_g VDDL / (VDDL - V_g)^1.3
+    V_gate      = b VDDL
+    t_sink      = a_s / V_gate^p * (1 + h_s (VH - VH0)) * w_s(VSSH)
+    t_flip      = Q_f (VH/VH0) / (6 (I_s + 10 IREF)) * (1 + h_f (VH - VH0)) * w_f(VSSH)
+    t_buffer    = (d_b + R_b C_load) (VH/VH0) ((VH0 - V_b) / (VH - V_b))^1.6
+    w(VSSH)     = (1 + s exp(-VSSH / V_w)) / (1 + s)
+
+Every stage also carries a factor (1 + c (T - T0)). The generator stage runs from IN to half of
+the boosted gate's level, the sink from there until node D has fallen 1 V below VH, the flip
+until the latch node crosses half of VH, and the buffer until OUT does. 6 and 10 are the mirror's
+output ratio and the Wilson sink's ratio, and I_s is the part of the surge that still flows when
+the latch flips.
+
+The parameters are fitted in every CI run, at each corner, by the model bench
+(benches/model_bench.py), and are never stored. Its stage decks simulate the pulse generator, the
+core (from its extracted layout) and the buffer, each loaded by its next stage, at the corner and
+at points that move one condition at a time: VDDL to 1.62, 1.80 and 1.98 V, VH to 4.5, 5.0 and
+5.5 V, VSSH to 1.25 and 5 V, IREF to 8 and 12 uA, the load to 0.5 and 2 pF, and the temperature
+to -40, 27 and 125 C. The core deck's gates are driven with the level and rise time that the
+pulse generator gave at the same point, and the buffer's input with the latch node's own slope.
+The bench then simulates the whole circuit at the corner with VSSH at 0, 2.5 and 5 V and compares
+the two. The stages below are the model's at each corner's own temperature, VSSH 0 V and 1 pF,
+from the CI run of commit 6d706fa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (ns)
+     - tt, rise
+     - tt, fall
+     - ss_cold, rise
+     - ss_cold, fall
+     - ff_hot, rise
+     - ff_hot, fall
+   * - Pulse generator, IN to the boosted gate
+     - 0.441
+     - 0.498
+     - 0.598
+     - 0.686
+     - 0.383
+     - 0.422
+   * - Sink, gate to node D
+     - 0.173
+     - 0.173
+     - 0.272
+     - 0.271
+     - 0.139
+     - 0.139
+   * - Latch flip, node D to the latch node
+     - 0.548
+     - 1.210
+     - 0.784
+     - 1.623
+     - 0.467
+     - 1.036
+   * - Buffer, latch node to OUT
+     - 0.637
+     - 0.772
+     - 0.708
+     - 0.820
+     - 0.592
+     - 0.785
+   * - Edge delay
+     - 1.799
+     - 2.654
+     - 2.362
+     - 3.401
+     - 1.580
+     - 2.383
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VSSH (V)
+     - Rise, model (ns)
+     - Rise, transistors (ns)
+     - Fall, model (ns)
+     - Fall, transistors (ns)
+     - Worst error (%)
+   * - tt
+     - 0
+     - 1.799
+     - 1.786
+     - 2.654
+     - 2.633
+     - 0.77
+   * - tt
+     - 2.5
+     - 1.585
+     - 1.577
+     - 2.275
+     - 2.274
+     - 0.48
+   * - tt
+     - 5
+     - 1.550
+     - 1.522
+     - 2.221
+     - 2.186
+     - 1.85
+   * - ss_cold
+     - 0
+     - 2.362
+     - 2.341
+     - 3.401
+     - 3.349
+     - 1.55
+   * - ss_cold
+     - 2.5
+     - 1.889
+     - 1.889
+     - 2.660
+     - 2.670
+     - 0.39
+   * - ss_cold
+     - 5
+     - 1.857
+     - 1.816
+     - 2.604
+     - 2.547
+     - 2.28
+   * - ff_hot
+     - 0
+     - 1.580
+     - 1.574
+     - 2.383
+     - 2.371
+     - 0.48
+   * - ff_hot
+     - 2.5
+     - 1.453
+     - 1.449
+     - 2.165
+     - 2.161
+     - 0.30
+   * - ff_hot
+     - 5
+     - 1.415
+     - 1.401
+     - 2.109
+     - 2.091
+     - 1.03
+
+The jitter of each edge is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the estimate takes three switching nodes, finds each node's noise from
+.noise at an operating point where the node switches (the pulse generator's input inverter with
+IN held at half of VDDL, node D with the gate held at its boosted level and the pulse settled,
+and the buffer's first stage with its input held at half of VH), integrates it from 100 kHz to
+10 GHz, divides it by the node's slope at its crossing in the stage decks, and adds the three in
+quadrature. It gives 0.32 to 0.42 ps RMS over the three corners, far below any figure that the
+specification bounds.
+
+The model runs two records too long for the transistors, both recorded with their command, date
+and commit in Long records of the delay model. Over 1 to 99% PWM on a 100 kHz carrier, with VSSH at 0 V for the
+rising edge and 5 V for the falling one, OUT stays high 0.24 to 0.53 ns longer than IN at every
+duty, 0.002 to 0.005% of the period. Over 100000 mismatch draws at tt, whose stage spreads come
+from 30 seeded samples of the stage decks, the rising delay has a sigma of 10 ps and the falling
+delay 38 ps, and the worst draw is 2.82 ns, against 6 ns.
+
+.. image:: model_records.png
+
+Sequencer
+---------
+
+The sequencer (rtl/hsls_seq.sv) is synthesised with Yosys to the kit's sky130_fd_sc_hd cells, and
+the whole-circuit benches simulate that netlist with the cells' SPICE. Its testbench
+(benches/seq_tb.sv, run in Icarus) checks RFS and INIT every quarter clock against a reference
+model written in the bench, through enable, INIT with the first strobe, the second strobe, refresh
+every 64 clocks over several periods, EN falling mid-count, EN toggled inside the start-up window
+and a stopped clock. The reset test (benches/seq_reset.sv) holds EN low from power-up with every
+register unknown and counts any unknown output, on the RTL and on the flow's synthesised netlist
+with the kit's cell models. The kit's stock OpenROAD flow (scripts/seq_flow.sh, configuration in
+flow/hsls_seq) places and routes it at 100 MHz, the highest clock of the operating conditions,
+with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, a hold
+margin of 0.1 ns and a derate of 5% on every cell and net delay. OpenSTA then times the routed
+design one corner at a time with the same derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Unit
+   * - Testbench failures (17940 checks, 193 strobes)
+     - 0
+     - 0
+     -
+   * - Unknown outputs after reset (92984 samples, RTL and netlist)
+     - 0
+     - 0
+     -
+   * - Routing violations
+     - 0
+     - 0
+     -
+   * - Setup slack, slow corner
+     - 4.35
+     - at least 0
+     - ns
+   * - Hold slack, slow corner
+     - 0.627
+     - at least 0
+     - ns
+   * - Setup slack, fast corner
+     - 4.72
+     - at least 0
+     - ns
+   * - Hold slack, fast corner
+     - 0.156
+     - at least 0
+     - ns
+
+The figures are from the same CI run of commit 6d706fa. The flow took 62 s on one core.
 
 Device stress
 -------------
@@ -242,7 +517,7 @@ just before and inside the ramps and the first edge after each falling ramp, and
 voltage between every pair of terminals of every device of the IP. The ratings are those of the
 SkyWater SKY130 PDK documentation, Device Details, for the 5.0V/10.5V FETs, the 1.8V FETs and the
 MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. Figures are from the CI run of
-commit 67d278b.
+commit 6d706fa.
 
 .. list-table::
    :header-rows: 1

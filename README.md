@@ -34,7 +34,7 @@ clocks. The core, from the sinks to the latch, is drawn by one Magic script
 ## Results
 
 Figures from `signoff run signoff/hsls_core.toml` and `signoff run signoff/hsls.toml` on commit
-67d278b (the CI run of 2026-12-23 on 8 cores), at the corners tt, ss_cold and ff_hot, with the
+6d706fa (the CI run of 2026-12-23 on 8 cores), at the corners tt, ss_cold and ff_hot, with the
 delay rows at -40 C and 125 C and at VSSH of 0 and 5 V.
 
 The whole-circuit benches simulate hsls_core (the sinks, the VB divider, hsls_vmid, the mirror and
@@ -75,8 +75,14 @@ of the kit's devices, and the core delay row is the core's own, against its dela
 | Delay, rising, stretch | at most 4 ns | 2.611 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
 | Delay, falling, stretch | at most 4 ns | 3.664 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
 | Latch upsets at 2 V/ns, stretch | 0 | 0 | every corner | extracted | met, printed |
-| Model delay error | at most 10% | | | model | open, the model is not built |
-| Sequencer bench, reset test, routing and slack | | | | | open, not built |
+| Model delay error against the whole circuit | at most 10% | 2.285% | ss_cold, VSSH 5 V | model against extracted | met |
+| Sequencer testbench failures | 0 | 0 | Icarus | RTL | met |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL and netlist | met |
+| Sequencer routing violations | 0 | 0 | OpenROAD | routed | met |
+| Sequencer setup slack, slow corner | at least 0 ns | 4.35 ns | ss, 100 C, 1.60 V, 100 MHz | routed | met |
+| Sequencer hold slack, slow corner | at least 0 ns | 0.6274 ns | ss, 100 C, 1.60 V | routed | met |
+| Sequencer setup slack, fast corner | at least 0 ns | 4.7225 ns | ff, -40 C, 1.95 V, 100 MHz | routed | met |
+| Sequencer hold slack, fast corner | at least 0 ns | 0.1559 ns | ff, -40 C, 1.95 V | routed | met |
 
 The orders of power-up that the datasheet rules out are printed as the project's own stretch rows.
 With EN high through the VH ramp and CLK running, OUT was low with IN low at the end of every run,
@@ -129,21 +135,27 @@ is tested, both sign-off configurations run, and the pending list is printed):
 ## Benches
 
 Each bench's time in the same CI run: the number of runs, the sum of their wall times while up to
-eight ran side by side, and the longest single run. The whole of `.ci/run` took 11 minutes 15 seconds, of which the sign-off of the whole circuit took 11 minutes.
+eight ran side by side, and the longest single run. The whole of `.ci/run` took 21 minutes 8
+seconds, of which the sign-off of the whole circuit took 11 minutes 30 seconds for the
+specification and 9 minutes 24 seconds for the three planted faults.
 
 | Bench | Runs | Sum of runs (s) | Longest run (s) |
 |---|---|---|---|
-| delay | 12 | 535 | 70 |
-| early_ns | 3 | 206 | 72 |
-| early_us | 3 | 575 | 195 |
-| energy | 1 | 51 | 51 |
-| function | 3 | 615 | 213 |
-| pulse | 6 | 40 | 7 |
-| slew | 33 | 652 | 25 |
-| slew2 | 3 | 50 | 17 |
-| startup_ns | 33 | 743 | 26 |
-| startup_us | 33 | 1053 | 39 |
-| static | 2 | 15 | 7 |
-| stress | 3 | 100 | 35 |
+| delay | 12 | 419 | 60 |
+| early_ns | 3 | 187 | 67 |
+| early_us | 3 | 498 | 178 |
+| energy | 1 | 43 | 43 |
+| function | 3 | 566 | 195 |
+| model | 3 | 713 | 242 |
+| pulse | 6 | 37 | 6 |
+| seq_flow | 1 | 62 | 62 |
+| seq_reset | 1 | 5 | 5 |
+| seq_tb | 1 | under 1 | under 1 |
+| slew | 33 | 571 | 22 |
+| slew2 | 3 | 47 | 16 |
+| startup_ns | 33 | 701 | 25 |
+| startup_us | 33 | 949 | 32 |
+| static | 2 | 13 | 7 |
+| stress | 3 | 90 | 31 |
 | wilson | 3 | 2 | 1 |
-| core, in signoff/hsls_core.toml | 6 | 30 | 6 |
+| core, in signoff/hsls_core.toml | 6 | 27 | 5 |
