@@ -446,12 +446,12 @@ and the buffer's first stage with its input held at half of VH), integrates it f
 quadrature. It gives 0.32 to 0.42 ps RMS over the three corners, far below any figure that the
 specification bounds.
 
-The model runs two records too long for the transistors, both recorded with their command, date
-and commit in Long records of the delay model. Over 1 to 99% PWM on a 100 kHz carrier, with VSSH at 0 V for the
-rising edge and 5 V for the falling one, OUT stays high 0.24 to 0.53 ns longer than IN at every
-duty, 0.002 to 0.005% of the period. Over 100000 mismatch draws at tt, whose stage spreads come
-from 30 seeded samples of the stage decks, the rising delay has a sigma of 10 ps and the falling
-delay 38 ps, and the worst draw is 2.82 ns, against 6 ns.
+The model runs two records too long for the transistors, both recorded with their command, date and
+commit in Long records of the delay model. Over 1 to 99% PWM on a 100 kHz carrier, with VSSH at 0 V
+for the rising edge and 5 V for the falling one, OUT stays high 0.24 to 0.53 ns longer than IN at
+every duty, 0.002 to 0.005% of the period. Over 100000 mismatch draws at tt, whose stage spreads
+come from 30 seeded samples of the stage decks, the rising delay has a sigma of 10 ps and the
+falling delay 38 ps, and the worst draw is 2.82 ns, against 6 ns.
 
 .. image:: model_records.png
 
