@@ -41,6 +41,16 @@ class ModelError(Exception):
     pass
 
 
+def generator_law(vddl, threshold):
+    """VDDL / (VDDL - V_g)^1.3, the supply shape of the generator's static gates."""
+    return vddl / (vddl - threshold) ** ALPHA_LOGIC
+
+
+def buffer_law(vh, vh0, threshold):
+    """VH/VH0 ((VH0 - V_b) / (VH - V_b))^1.6, the buffer's delay relative to VH0."""
+    return (vh / vh0) * ((vh0 - threshold) / (vh - threshold)) ** ALPHA_THICK
+
+
 def switch_node(vssh, scale, voltage):
     """w(VSSH): 1 at VSSH 0 V, falling to 1/(1 + scale) as VSSH rises well above voltage."""
     return (1 + scale * math.exp(-vssh / voltage)) / (1 + scale)
@@ -63,7 +73,7 @@ class Generator:
         overdrive = vddl - self.threshold
         if overdrive <= 0:
             raise ModelError(f"VDDL {vddl} V is below the generator's threshold {self.threshold:.3f} V")
-        return self.scale * vddl / overdrive**ALPHA_LOGIC * (1 + self.tempco * (temp - temp0))
+        return self.scale * generator_law(vddl, self.threshold) * (1 + self.tempco * (temp - temp0))
 
     def gate(self, vddl):
         return self.boost * vddl
@@ -112,8 +122,8 @@ class Buffer:
     def delay(self, vh, cload, temp, vh0, temp0):
         if vh <= self.threshold:
             raise ModelError(f"VH {vh} V is below the buffer's threshold {self.threshold:.3f} V")
-        supply = (vh / vh0) * ((vh0 - self.threshold) / (vh - self.threshold)) ** ALPHA_THICK
-        return (self.intrinsic + self.resistance * cload) * supply * (1 + self.tempco * (temp - temp0))
+        return ((self.intrinsic + self.resistance * cload) * buffer_law(vh, vh0, self.threshold)
+                * (1 + self.tempco * (temp - temp0)))
 
 
 @dataclass
@@ -258,7 +268,7 @@ def fit_generator(points, center, edge):
     # threshold on a grid, scale so that the center is exact
     best = None
     for threshold in np.linspace(0.0, vddl.min() - 0.2, 300):
-        shape = vddl / (vddl - threshold) ** ALPHA_LOGIC
+        shape = generator_law(vddl, threshold)
         scale = times[0] / shape[0]
         error = float(np.sum((scale * shape / times - 1) ** 2))
         if best is None or error < best[0]:
@@ -319,7 +329,7 @@ def fit_buffer(points, center, edge):
         raise ModelError("the buffer needs two or more VH points")
     best = None
     for threshold in np.linspace(0.0, vh.min() - 0.5, 400):
-        shape = (vh / vh[0]) * ((vh[0] - threshold) / (vh - threshold)) ** ALPHA_THICK
+        shape = buffer_law(vh, vh[0], threshold)
         error = float(np.sum((shape - ratio) ** 2))
         if best is None or error < best[0]:
             best = (error, float(threshold))
