@@ -134,6 +134,14 @@ def others(values, center):
     return [value for value in values if not math.isclose(value, center, rel_tol=1e-6)]
 
 
+def done_at(points, point, keys):
+    """The simulated point that shares point's conditions in keys, else the center (the first)."""
+    for done in points:
+        if all(done[key] == point[key] for key in keys):
+            return done
+    return points[0]
+
+
 def stage_points(sim, center):
     """Stage delays at the corner and at points that move one condition each."""
     generator = []
@@ -141,30 +149,18 @@ def stage_points(sim, center):
             + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
         generator.append(dict(point, **sim.run("generator", point)))
 
-    def gate_at(point):
-        for done in generator:
-            if done["vddl"] == point["vddl"] and done["temp"] == point["temp"]:
-                return done
-        return generator[0]
-
     core_conditions = [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
         + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] + [dict(center, vssh=v) for v in VSSH_STEPS] \
         + [dict(center, iref=i) for i in IREF_STEPS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]
     core = []
     for point in core_conditions:
-        core.append(dict(point, **sim.run("core", point, gate_drive(gate_at(point)))))
-
-    def slope_at(point):
-        for done in core:
-            if done["vh"] == point["vh"] and done["temp"] == point["temp"] and done["vddl"] == point["vddl"] \
-                    and done["vssh"] == point["vssh"] and done["iref"] == point["iref"]:
-                return done
-        return core[0]
+        core.append(dict(point, **sim.run("core", point, gate_drive(done_at(generator, point, ("vddl", "temp"))))))
 
     buffer = []
     for point in [center] + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] \
             + [dict(center, cload=c) for c in CLOADS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
-        buffer.append(dict(point, **sim.run("buffer", point, latch_slope(slope_at(point)))))
+        drive = done_at(core, point, ("vddl", "vh", "vssh", "iref", "temp"))
+        buffer.append(dict(point, **sim.run("buffer", point, latch_slope(drive))))
     return generator, core, buffer
 
 
@@ -205,8 +201,6 @@ def main(argv=None):
 
     generator, core, buffer = stage_points(sim, center)
     jitter = jitter_estimate(sim, center, generator[0], core[0], buffer[0])
-    (folder / "stage_points.json").write_text(json.dumps({"center": center, "generator": generator,
-                                                          "core": core, "buffer": buffer}, indent=1))
     model = hsls_model.fit(generator, core, buffer, center)
 
     worst = 0.0

@@ -216,3 +216,11 @@ def test_error_pct_known_answer_and_bad_input():
     assert model_bench.error_pct(1.8e-9, 2.0e-9) == pytest.approx(10.0)
     with pytest.raises(model_bench.BenchError):
         model_bench.error_pct(1e-9, 0.0)
+
+
+def test_done_at_matches_the_keys_and_falls_back_to_the_center():
+    points = [{"vddl": 1.8, "temp": 27.0, "tag": "center"}, {"vddl": 1.62, "temp": 27.0, "tag": "low"},
+              {"vddl": 1.8, "temp": 125.0, "tag": "hot"}]
+    assert model_bench.done_at(points, {"vddl": 1.62, "temp": 27.0, "vh": 5.5}, ("vddl", "temp"))["tag"] == "low"
+    assert model_bench.done_at(points, {"vddl": 1.8, "temp": 125.0}, ("vddl", "temp"))["tag"] == "hot"
+    assert model_bench.done_at(points, {"vddl": 1.98, "temp": 27.0}, ("vddl", "temp"))["tag"] == "center"
