@@ -24,13 +24,8 @@ Rsetg setg_source setg {rsource}
 Rrstg rstg_source rstg {rsource}
 Rrepg repg_source repg {rsource}
 
-Xcore vddl 0 vh vssh pb setg rstg repg q qb hsls_core
-
-* the buffer's first stage on Q and its dummy on QB
-Xp1 a1 q vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xn1 a1 q vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xp1_dummy b1 qb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xn1_dummy b1 qb vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcore vddl 0 vh vssh pb setg rstg repg q qb out hsls_core
+Cload out vssh 1p
 
 * well junctions of the drawn floating well: deep n-well to substrate, latch p-well to deep n-well
 Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250

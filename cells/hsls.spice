@@ -1,13 +1,11 @@
 .include hsls_pulsegen.spice
 .include hsls_core.spice
-.include hsls_buffer.spice
 .include ../build/rtl/hsls_seq.spice
 
 .subckt hsls VDDL VSS VSSH VH IN EN CLK IREF OUT
 Xseq VDDL VSS CLK EN RFS INIT hsls_seq
 Xpulse VDDL VSS IN RFS INIT IREF SETG RSTG REPG hsls_pulsegen
-Xcore VDDL VSS VH VSSH IREF SETG RSTG REPG Q QB hsls_core
-Xbuffer VH VSSH Q QB OUT hsls_buffer
+Xcore VDDL VSS VH VSSH IREF SETG RSTG REPG Q QB OUT hsls_core
 
 * pulse gate wires
 Csetg SETG VSS 5f

@@ -3,8 +3,9 @@
 .include hsls_sink.spice
 .include hsls_mirror.spice
 .include hsls_latch.spice
+.include hsls_buffer.spice
 
-.subckt hsls_core VDDL VSS VH VSSH PB SETG RSTG REPG Q QB
+.subckt hsls_core VDDL VSS VH VSSH PB SETG RSTG REPG Q QB OUT
 Xbias VH VSS VB hsls_vbias
 Xmid VH VSSH VM hsls_vmid
 
@@ -15,4 +16,5 @@ Xreplica VDDL VSS PB REPG VB DX hsls_sink
 
 Xmirror VH VM DS DR DX Q SN QB RN hsls_mirror
 Xlatch VH VSSH Q QB SN RN hsls_latch
+Xbuffer VH VSSH Q QB OUT hsls_buffer
 .ends

@@ -53,12 +53,4 @@ Xreturn_set DS VM VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.
 Xreturn_reset DR VM VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xreturn_replica DX VM VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* charge compensation
-* as D rises at the end of a pulse the outputs couple charge into the latch node they have just
-* pulled up; the falling ratio-1 node returns it. The caps to VH keep that node above about 1.5 V
-* when the latch node falls, so the ratio-1 output survives D above VH on a later falling ramp.
-Xcomp_set set_pull set_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xcomp_reset reset_pull reset_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xcap_pull_set set_pull VH sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xcap_pull_reset reset_pull VH sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends hsls_mirror
