@@ -47,9 +47,18 @@ layout_png: doc/hsls_core_layout.png
 doc/hsls_core_layout.png: build/layout/hsls_core.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@ --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# whole circuit at typical, figures printed
-sim: netlist
-	signoff sim signoff/hsls.toml function --corner tt
+# whole circuit at typical, its main figures printed as a table
+SIM_TITLE = hsls at tt: VDDL 1.8 V, VH 5.0 V, 27 C, VSSH 0 V, 1 pF
+
+sim: netlist layout
+	rm -rf build/sim
+	mkdir -p build/sim
+	signoff sim signoff/hsls.toml delay static --corner tt --at temp=27 --at vssh=0 -j 2 --out build/sim/fixed \
+	  >build/sim/fixed.log 2>&1 & fixed=$$!; \
+	signoff sim signoff/hsls.toml energy function --corner tt -j 2 --out build/sim/moving >build/sim/moving.log 2>&1 \
+	  || status=$$?; wait $$fixed || status=$$?; \
+	test -z "$${status:-}" || { tail -5 build/sim/*.log >&2; exit 1; }
+	$(PYTHON) scripts/sim_table.py build/sim/fixed build/sim/moving --title "$(SIM_TITLE)"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS = ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low
