@@ -33,10 +33,10 @@ VSSH_COMPARED = (0.0, 2.5, 5.0)
 RESULTS = {
     "generator": ["rise_generator", "rise_gate", "rise_gate_rise", "rise_inverter_slope",
                   "fall_generator", "fall_gate", "fall_gate_rise", "fall_inverter_slope"],
-    "core": ["rise_sink", "rise_flip", "rise_slope", "rise_d_slope",
-             "fall_sink", "fall_flip", "fall_slope", "fall_d_slope"],
-    "buffer": ["rise_buffer", "rise_a1_slope", "fall_buffer", "fall_a1_slope"],
-    "noise": ["inverter_noise", "set_d_noise", "reset_d_noise", "a1_noise"],
+    "core": ["rise_sink", "rise_flip", "rise_slope", "rise_buffer", "rise_d_slope",
+             "fall_sink", "fall_flip", "fall_slope", "fall_buffer", "fall_d_slope"],
+    "buffer": ["rise_sense_slope", "fall_sense_slope"],
+    "noise": ["inverter_noise", "set_d_noise", "reset_d_noise", "sense_noise"],
     "whole": ["rise_whole", "fall_whole"],
 }
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -87,6 +87,9 @@ class Simulator:
         includes = [self.header, self.netlist]
         if kind in ("generator", "whole"):
             includes.append(self.cells_hd)
+        if kind in ("buffer", "noise"):
+            # the buffer is drawn inside the core, so these decks take its schematic alone
+            includes.append(str(ROOT / "cells/hsls_buffer.spice"))
         if kind == "whole":
             includes += [str(ROOT / "build/rtl/hsls_seq.spice"), str(self.top), str(ROOT / "benches/hsls_fixture.spice")]
         params = {"vdd": point["vddl"], "vh": point["vh"], "vssh": point["vssh"]}
@@ -151,21 +154,17 @@ def stage_points(sim, center):
 
     core_conditions = [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
         + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] + [dict(center, vssh=v) for v in VSSH_STEPS] \
-        + [dict(center, iref=i) for i in IREF_STEPS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]
+        + [dict(center, iref=i) for i in IREF_STEPS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])] \
+        + [dict(center, cload=c) for c in CLOADS]
     core = []
     for point in core_conditions:
         core.append(dict(point, **sim.run("core", point, gate_drive(done_at(generator, point, ("vddl", "temp"))))))
-
-    buffer = []
-    for point in [center] + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] \
-            + [dict(center, cload=c) for c in CLOADS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
-        drive = done_at(core, point, ("vddl", "vh", "vssh", "iref", "temp"))
-        buffer.append(dict(point, **sim.run("buffer", point, latch_slope(drive))))
-    return generator, core, buffer
+    return generator, core
 
 
-def jitter_estimate(sim, center, generator, core, buffer):
+def jitter_estimate(sim, center, generator, core):
     """RMS jitter of each edge from the noise at its switching nodes over their slopes."""
+    buffer = sim.run("buffer", center, latch_slope(core))
     set_side = sim.run("noise", center, {"gate": generator["rise_gate"], "set": 1})
     reset_side = sim.run("noise", center, {"gate": generator["fall_gate"], "set": 0})
     result = {}
@@ -173,7 +172,7 @@ def jitter_estimate(sim, center, generator, core, buffer):
         result[edge] = hsls_model.jitter({
             "input inverter": (noise["inverter_noise"], generator[f"{edge}_inverter_slope"]),
             "node D": (noise[f"{side}_d_noise"], core[f"{edge}_d_slope"]),
-            "first buffer stage": (noise["a1_noise"], buffer[f"{edge}_a1_slope"]),
+            "buffer sense inverter": (noise["sense_noise"], buffer[f"{edge}_sense_slope"]),
         })
     return result
 
@@ -191,17 +190,16 @@ def main(argv=None):
     if args.stages:
         drive = sim.run("generator", center)
         core = sim.run("core", center, gate_drive(drive))
-        buffer = sim.run("buffer", center, latch_slope(core))
         stages = {f"{edge}_{stage}": value[f"{edge}_{stage}"] for edge in hsls_model.EDGES
-                  for stage, value in (("generator", drive), ("sink", core), ("flip", core), ("buffer", buffer))}
+                  for stage, value in (("generator", drive), ("sink", core), ("flip", core), ("buffer", core))}
         (folder / "stages.json").write_text(json.dumps(stages, indent=1))
         for name, value in stages.items():
             print(f"{name}_ns = {value * 1e9:.4f}")
         return 0
 
-    generator, core, buffer = stage_points(sim, center)
-    jitter = jitter_estimate(sim, center, generator[0], core[0], buffer[0])
-    model = hsls_model.fit(generator, core, buffer, center)
+    generator, core = stage_points(sim, center)
+    jitter = jitter_estimate(sim, center, generator[0], core[0])
+    model = hsls_model.fit(generator, core, core, center)
 
     worst = 0.0
     compared = []
@@ -218,7 +216,7 @@ def main(argv=None):
 
     (folder / "model.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "center": center, "parameters": model.to_dict(),
-         "compared": compared, "points": {"generator": generator, "core": core, "buffer": buffer}}, indent=1))
+         "compared": compared, "points": {"generator": generator, "core": core}}, indent=1))
 
     for row in compared:
         tag = f"{row['edge']}_vssh_{row['vssh'] * 1000:.0f}mv"

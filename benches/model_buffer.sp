@@ -1,6 +1,7 @@
-hsls model, buffer stage: latch node to OUT
-* the model bench writes the corner's header, the cells and the point's .param and .temp lines
-* above this body; slope is the latch node's 20 to 80% time, taken from the core at the same point
+hsls model, slopes of the buffer's sense inverters for the jitter estimate
+* the model bench writes the corner's header, the buffer's schematic and the point's .param and
+* .temp lines above this body; slope is the latch node's 20 to 80% time, taken from the core at the
+* same point
 .param vssh=0 cload=1p slope=0.5n
 
 Vvssh vssh 0 {vssh}
@@ -16,23 +17,17 @@ Rqb qb_source qb 100
 Xbuffer vh vssh q qb out hsls_buffer
 Cload out vssh {cload}
 
-.csparam q_level={vssh+vh/2} a1_high={vssh+0.6*vh} a1_low={vssh+0.4*vh} a1_step={0.2*vh}
+.csparam sense_high={vssh+0.6*vh} sense_low={vssh+0.4*vh} sense_step={0.2*vh}
 .control
 set num_threads=1
-save v(q) v(out) v(xbuffer.a1)
+save v(xbuffer.q_n) v(xbuffer.qb_n)
 tran 10p 50n 0 20p
-meas tran rise_q when v(q)=$&q_level rise=1
-meas tran rise_out when v(out)=$&q_level rise=1
-meas tran fall_q when v(q)=$&q_level fall=1
-meas tran fall_out when v(out)=$&q_level fall=1
-meas tran rise_a1_high when v(xbuffer.a1)=$&a1_high fall=1
-meas tran rise_a1_low when v(xbuffer.a1)=$&a1_low fall=1
-meas tran fall_a1_low when v(xbuffer.a1)=$&a1_low rise=1
-meas tran fall_a1_high when v(xbuffer.a1)=$&a1_high rise=1
-let rise_a1_slope = a1_step/(rise_a1_low - rise_a1_high)
-let fall_a1_slope = a1_step/(fall_a1_high - fall_a1_low)
-let rise_buffer = rise_out - rise_q
-let fall_buffer = fall_out - fall_q
-print rise_buffer fall_buffer rise_a1_slope fall_a1_slope
+meas tran rise_sense_high when v(xbuffer.q_n)=$&sense_high fall=1
+meas tran rise_sense_low when v(xbuffer.q_n)=$&sense_low fall=1
+meas tran fall_sense_high when v(xbuffer.qb_n)=$&sense_high fall=1
+meas tran fall_sense_low when v(xbuffer.qb_n)=$&sense_low fall=1
+let rise_sense_slope = sense_step/(rise_sense_low - rise_sense_high)
+let fall_sense_slope = sense_step/(fall_sense_low - fall_sense_high)
+print rise_sense_slope fall_sense_slope
 .endc
 .end

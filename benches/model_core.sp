@@ -1,4 +1,4 @@
-hsls model, core stage: gate edge to node D and to the latch node
+hsls model, core stages: gate edge to node D, to the latch node pulled up and to OUT
 * the model bench writes the corner's header, the cells and the point's .param and .temp lines
 * above this body; gate is each boosted gate's level and rise its 10 to 90% time, both taken from
 * the pulse generator at the same point
@@ -32,8 +32,7 @@ Csetg setg 0 5f
 Crstg rstg 0 5f
 Crepg repg 0 5f
 
-Xcore vddl 0 vh vssh pb setg rstg repg q qb hsls_core
-Xbuffer vh vssh q qb out hsls_buffer
+Xcore vddl 0 vh vssh pb setg rstg repg q qb out hsls_core
 Cload out vssh {cload}
 
 * well junctions of the drawn floating well
@@ -44,7 +43,7 @@ Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
 .csparam q_low={vssh+0.2*vh} q_high={vssh+0.8*vh} d_high={vssh+vh-0.8} d_low={vssh+vh-1.2}
 .control
 set num_threads=1
-save v(setg) v(rstg) v(q) v(xcore.ds) v(xcore.dr)
+save v(setg) v(rstg) v(q) v(qb) v(out) v(xcore.ds) v(xcore.dr)
 tran 10p 95n 0 20p
 meas tran set_gate when v(setg)=$&half_set rise=1 from=55n
 meas tran set_d when v(xcore.ds)=$&d_level fall=1 from=55n
@@ -53,9 +52,11 @@ meas tran set_q_low when v(q)=$&q_low rise=1 from=55n
 meas tran set_q_high when v(q)=$&q_high rise=1 from=55n
 meas tran reset_gate when v(rstg)=$&half_reset rise=1 from=75n
 meas tran reset_d when v(xcore.dr)=$&d_level fall=1 from=75n
-meas tran reset_q when v(q)=$&q_level fall=1 from=75n
-meas tran reset_q_high when v(q)=$&q_high fall=1 from=75n
-meas tran reset_q_low when v(q)=$&q_low fall=1 from=75n
+meas tran set_out when v(out)=$&q_level rise=1 from=55n
+meas tran reset_q when v(qb)=$&q_level rise=1 from=75n
+meas tran reset_q_low when v(qb)=$&q_low rise=1 from=75n
+meas tran reset_q_high when v(qb)=$&q_high rise=1 from=75n
+meas tran reset_out when v(out)=$&q_level fall=1 from=75n
 meas tran set_d_high when v(xcore.ds)=$&d_high fall=1 from=55n
 meas tran set_d_low when v(xcore.ds)=$&d_low fall=1 from=55n
 meas tran reset_d_high when v(xcore.dr)=$&d_high fall=1 from=75n
@@ -67,8 +68,10 @@ let rise_flip = set_q - set_d
 let rise_slope = set_q_high - set_q_low
 let fall_sink = reset_d - reset_gate
 let fall_flip = reset_q - reset_d
-let fall_slope = reset_q_low - reset_q_high
-print rise_sink rise_flip rise_slope fall_sink fall_flip fall_slope
+let fall_slope = reset_q_high - reset_q_low
+let rise_buffer = set_out - set_q
+let fall_buffer = reset_out - reset_q
+print rise_sink rise_flip rise_slope rise_buffer fall_sink fall_flip fall_slope fall_buffer
 print rise_d_slope fall_d_slope
 .endc
 .end

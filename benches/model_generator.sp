@@ -13,8 +13,7 @@ Xin in_source 0 0 vddl vddl in sky130_fd_sc_hd__buf_2
 Iref iref 0 {iref}
 
 Xpulse vddl 0 in 0 0 iref setg rstg repg hsls_pulsegen
-Xcore vddl 0 vh vssh iref setg rstg repg q qb hsls_core
-Xbuffer vh vssh q qb out hsls_buffer
+Xcore vddl 0 vh vssh iref setg rstg repg q qb out hsls_core
 Cload out vssh {cload}
 Csetg setg 0 5f
 Crstg rstg 0 5f

@@ -23,12 +23,11 @@ Vrstg rstg_source 0 dc {gate*(1-set)}
 Rsetg setg_source setg 100
 Rrstg rstg_source rstg 100
 Rrepg repg 0 100
-Xcore vddl 0 vh vssh pb setg rstg repg q qb hsls_core
-Xbuffer_core vh vssh q qb out_core hsls_buffer
+Xcore vddl 0 vh vssh pb setg rstg repg q qb out_core hsls_core
 Cload_core out_core vssh 1p
 .nodeset v(q)={vssh+vh*set} v(qb)={vssh+vh*(1-set)}
 
-* buffer with its input held at half of VH
+* the buffer's schematic with both latch nodes held at half of VH, where its sense inverters switch
 Vq q_source vssh dc {vh/2}
 Rq q_source q_buffer 100
 Rqb q_source qb_buffer 100
@@ -50,8 +49,8 @@ print set_d_noise
 noise v(xcore.dr,vh) vin dec 10 1e5 1e10
 let reset_d_noise = onoise_total
 print reset_d_noise
-noise v(xbuffer.a1,vssh) vin dec 10 1e5 1e10
-let a1_noise = onoise_total
-print a1_noise
+noise v(xbuffer.q_n,vssh) vin dec 10 1e5 1e10
+let sense_noise = onoise_total
+print sense_noise
 .endc
 .end

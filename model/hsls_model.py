@@ -8,12 +8,14 @@ Each edge of OUT follows its edge of IN after four stages in series:
     V_gate      = b * VDDL                                            bootstrapped gate level
     t_sink      = a_s / V_gate^p * (1 + h_s*dVH) * w_s(VSSH)           surge discharging D
     t_flip      = Q_f * VH/VH0 / (K * (I_s + N*IREF)) * (1 + h_f*dVH) * w_f(VSSH)
-                                                                      mirror output flipping the latch
+                                                                      mirror output pulling a latch node up
     w(VSSH)     = (1 + s * exp(-VSSH/V_w)) / (1 + s)                 the pulse transistor leaving triode
     t_buffer    = (d_b + R_b*C_load) * VH/VH0 * ((VH0 - V_b) / (VH - V_b))^1.6   tapered buffer
 
 and every stage carries (1 + c*(T - T0)). The set path gives the rising edge and the reset path
-the falling one, each with its own parameters. T0 and VH0 are the temperature and VH at which the
+the falling one, each with its own parameters. Each edge follows the latch node that a ratio-K
+output pulls up (Q rising for OUT rising, QB rising for OUT falling), because the buffer's edge
+detectors act on whichever node rises first. T0 and VH0 are the temperature and VH at which the
 parameters were fitted, so a set of parameters belongs to one process corner.
 
 With VSSH low the cascode's gate VB, half of VSSH + VH, leaves the pulse transistor in triode and
