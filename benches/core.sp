@@ -1,4 +1,4 @@
-hsls core delay, gate 50% to the latch node at half of VH
+hsls core delay, gate 50% to the latch node pulled up and on to OUT, at half of VH
 .include ../cells/hsls_core.spice
 
 .param vssh=0 high={1.5*vdd} rsource=500
@@ -34,15 +34,20 @@ Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
 .csparam half_gate={high/2} half_vh={vssh + vh/2}
 .control
 set num_threads=1
-save v(setg) v(rstg) v(q) v(qb)
+save v(setg) v(rstg) v(q) v(qb) v(out)
 tran 10p 95n 0 20p
 meas tran set_at when v(setg)=$&half_gate rise=1 from=55n
 meas tran q_at when v(q)=$&half_vh rise=1 from=55n
 meas tran reset_at when v(rstg)=$&half_gate rise=1 from=75n
 meas tran qb_at when v(qb)=$&half_vh rise=1 from=75n
+meas tran out_rise_at when v(out)=$&half_vh rise=1 from=55n
+meas tran out_fall_at when v(out)=$&half_vh fall=1 from=75n
 let set_delay_ns = (q_at - set_at)*1e9
 let reset_delay_ns = (qb_at - reset_at)*1e9
 let delay_ns = max(set_delay_ns, reset_delay_ns)
-print set_delay_ns reset_delay_ns delay_ns
+let buffer_rise_ns = (out_rise_at - q_at)*1e9
+let buffer_fall_ns = (out_fall_at - qb_at)*1e9
+let buffer_delay_ns = max(buffer_rise_ns, buffer_fall_ns)
+print set_delay_ns reset_delay_ns delay_ns buffer_rise_ns buffer_fall_ns buffer_delay_ns
 .endc
 .end

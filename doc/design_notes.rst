@@ -189,6 +189,43 @@ first stage falls 28 mV below VSSH when it switches inside a rising ramp. Both e
 the edge rate and cannot be brought to zero while VH is 5.5 V above VSSH, which equals the device
 rating. The stress_gate and stress_pfet_drain rows stay open with these figures.
 
+Falling edge on the slow path
+-----------------------------
+
+The drawn core gave 2.61 ns rising and 3.66 ns falling at ss_cold, 125 C, a skew of 1.05 ns. The
+buffer read only Q. OUT rose when the ratio-6 PMOS output pulled Q up, but fell only when the
+NMOS mirror pulled Q down, and that mirror is fed from a ratio-1 node that idles wherever the
+last event left it and must first rise about 2.2 V. The latch node pulled up crossed half of VH
+about 0.9 ns before the one pulled down, and both nodes are high together for 0.6 to 0.9 ns at
+every flip, so a level-sensitive second latch cannot take the early edge either.
+
+The buffer now has an edge-triggered front end. Q and QB each drive an equal sense inverter whose
+trip point sits near half of VH. Q rising pulls the front node low through a two-NMOS stack, and
+QB rising pulls it high through a two-PMOS stack, each for a window of three slow inverters. A
+level path of two series PMOS and two series NMOS, gated by the buffered Q and the sensed QB,
+conducts only when the two latch nodes agree. It therefore rests during the both-high overlap
+and never fights a pulse, and it alone sets the front node after a pulse that finds the latch
+already in its state (the reset strobe after power-up). A keeper from the second stage holds the
+front node between edges. On the schematic the delay became 2.39 ns rising and 2.55 ns falling at
+ss_cold, 125 C, with a skew of 0.15 to 0.21 ns at every corner.
+
+The first level path used w=0.42 l=1 devices against a w=0.42 l=4 keeper. At ss, -40 C the
+operating point then put the front node at 1.18 V with the latch reset: the keeper NMOS, at
+32 uA, held the node against the series pair, and OUT stayed high through the reset at the start
+of the delay bench, a missed edge. Long devices of this kit lose less current with length than
+expected (l=4 gives half the current of l=2, not a quarter). The level path is now w=1 and
+w=0.42 at l=0.5, four to eight times the keeper's current.
+
+Compensation capacitors on the ratio-1 nodes
+---------------------------------------------
+
+The four 3x3 MIMs on the ratio-1 nodes (from each pull node to its out node, and from each pull
+node to VH) tripled those nodes' capacitance. In the review of the drawn core, removing them from
+the extracted netlist moved the falling delay at ss_cold, 125 C, from 3.62 to 3.24 ns and the worst
+gate and PMOS drain-source voltages at ff_hot from 5.556 to 5.542 V and from 5.528 to 5.519 V,
+because the cascodes and the deep n-well under the lanes had since taken over their work. They
+were removed from the mirror and from the layout.
+
 Slew benches under mismatch
 ---------------------------
 
