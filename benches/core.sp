@@ -28,8 +28,8 @@ Xcore vddl 0 vh vssh pb setg rstg repg q qb out hsls_core
 Cload out vssh 1p
 
 * well junctions of the drawn floating well: deep n-well to substrate, latch p-well to deep n-well
-Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250
-Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
+Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=5084 perim=285.8
+Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=1229 perim=144.8
 
 .csparam half_gate={high/2} half_vh={vssh + vh/2}
 .control

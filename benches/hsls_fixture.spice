@@ -13,6 +13,6 @@ Xdut VDDL 0 VSSH VH IN EN CLK IREF OUT hsls
 Cload OUT VSSH {cload}
 
 * well junctions of the floating core: deep n-well to substrate, p-well to deep n-well
-Xdnw 0 VH sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250
-Xpw VSSH VH sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
+Xdnw 0 VH sky130_fd_pr__model__parasitic__diode_ps2dn area=5084 perim=285.8
+Xpw VSSH VH sky130_fd_pr__model__parasitic__diode_pw2dn area=1229 perim=144.8
 .ends

@@ -36,8 +36,8 @@ Xcore vddl 0 vh vssh pb setg rstg repg q qb out hsls_core
 Cload out vssh {cload}
 
 * well junctions of the drawn floating well
-Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250
-Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
+Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=5084 perim=285.8
+Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=1229 perim=144.8
 
 .csparam half_set={gate_set/2} half_reset={gate_reset/2} d_level={vssh+vh-1} q_level={vssh+vh/2}
 .csparam q_low={vssh+0.2*vh} q_high={vssh+0.8*vh} d_high={vssh+vh-0.8} d_low={vssh+vh-1.2}

@@ -19,8 +19,8 @@ Csetg setg 0 5f
 Crstg rstg 0 5f
 Crepg repg 0 5f
 
-Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250
-Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
+Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=5084 perim=285.8
+Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=1229 perim=144.8
 
 .csparam half_vdd={vdd/2} inverter_high={0.6*vdd} inverter_low={0.4*vdd} inverter_step={0.2*vdd}
 .control

@@ -34,8 +34,8 @@ Rqb q_source qb_buffer 100
 Xbuffer vh vssh q_buffer qb_buffer out hsls_buffer
 Cload out vssh 1p
 
-Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=3716 perim=250
-Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=881 perim=129
+Xdnw 0 vh sky130_fd_pr__model__parasitic__diode_ps2dn area=5084 perim=285.8
+Xpw vssh vh sky130_fd_pr__model__parasitic__diode_pw2dn area=1229 perim=144.8
 
 * integrated from 100 kHz, the PWM carrier, since slower wander is not edge jitter
 .control

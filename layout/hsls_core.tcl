@@ -10,11 +10,14 @@ set vmid_cap {20 20}
 set vmid_lower_caps 2
 set vmid_diode {0.42 8}
 set vmid_upper 3
-# w l of the MOS capacitor on each latch node, of the MIM from each side's pull node to its out node
-# and of the MIM from pull to VH, {} for none; the last needs the second
+# w l of the MOS capacitor on each latch node, {} for none
 set node_cap {6 6}
-set charge_cap {3 3}
-set pull_cap {3 3}
+# heights of the buffer's nmos band in the latch p-well and of its pmos band above the rings
+set bands {7.7 10.3}
+# the output stage's VH, VSSH and OUT straps carry 10 mA peak into 1 pF at ff. At the 6.8 mA/um that the kit
+# allows met3 and met4 (average current at 90 C, in libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef)
+# that needs 1.5 um.
+set strap_width 1.6
 
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $build/cells
@@ -35,7 +38,11 @@ proc paint_at {layer x1 y1 x2 y2} {
 }
 
 proc gx {x} {expr {$::ox + $::mx * $x}}
-proc up {y} {expr {$y + $::lift}}
+# local y above the node capacitors, and above the first or both buffer bands
+proc up {y {bands 0}} {
+    foreach h [lrange $::bands 0 [expr {$bands - 1}]] {set y [expr {$y + $h}]}
+    expr {$y + $::lift}
+}
 proc gy {y} {expr {$::oy + $y}}
 
 proc b {layer x1 y1 x2 y2} {paint_at $layer [gx $x1] [gy $y1] [gx $x2] [gy $y2]}
@@ -311,11 +318,11 @@ proc half {p d lane} {
 
     nets [list \
         $d 26.5 [list 2.3 [list $p.diode.d $p.clamp.d] 8.4 [list $p.diode.g $p.out.g $p.pull.g $p.return.s]] \
-        vh 27.3 [list 2.9 {} 9.1 {} 13.2 $p.p.s 22.1 {} [up 35.5] {} [up 36.2] {} [up 41.5] {}] \
+        vh 27.3 [list 2.9 {} 9.1 {} 13.2 $p.p.s 22.1 {} [up 35.5 1] {} [up 36.2 2] {} [up 41.5 2] {}] \
         out 28.1 [list 1.1 $p.out.d 14.4 $p.cascode.s] \
         pull 28.9 [list 1.7 $p.pull.d 15.0 $p.cascode_pull.s] \
-        vm 29.7 [list 12.0 {} 20.0 {} 27.6 {} [up 36.8] {}] \
-        vssh 30.5 [list 23.6 {} 24.6 {} [up 34.0] {}]]
+        vm 29.7 [list 12.0 {} 20.0 {} 27.6 {} [up 36.8 2] {}] \
+        vssh 30.5 [list 23.6 {} 24.6 {} [up 34.0 1] {}]]
     riser 2.4 [list 13.8 25.2 [expr {20.6 + 0.6 * $back}] [expr {31.8 + 0.6 * $back}]]
     riser 0.8 [list 12.6 [expr {25.8 + 0.6 * $back}] [expr {30.6 + 0.6 * $back}]]
 
@@ -343,31 +350,6 @@ proc half {p d lane} {
         net [up 32.4] [list $p.cap.g 2.4]
         via2 [gx 2.4] [gy [up 32.4]]
     }
-
-    # charge compensation from pull (top plate) to out, and from pull to VH, over the n-well beside the lanes
-    if {$::charge_cap ne ""} {
-        lassign $::charge_cap w l
-        lassign [mim $w $l 34.6 18.3] top contact plate
-        set x [expr {[lindex $top 0] + 0.73}]
-        b m4 [expr {$x - 0.23}] 14.7 [expr {$x + 0.23}] [expr {[lindex $top 1] + 0.5}]
-        net 15.0 [list 28.9 $x]
-        via3 [gx $x] [gy 15.0]
-        via2 [gx $x] [gy 15.0]
-        set x [expr {[lindex $plate 2] - 0.5}]
-        b m3 [expr {$x - 0.21}] 14.15 [expr {$x + 0.21}] [expr {[lindex $plate 1] + 0.3}]
-        net 14.4 [list 28.1 $x]
-        via2 [gx $x] [gy 14.4]
-    }
-    if {$::pull_cap ne ""} {
-        lassign $::pull_cap w l
-        lassign [mim $w $l 34.6 24.3] upper - plate
-        set x [expr {[lindex $upper 0] + 0.8}]
-        b m4 [expr {$x - 0.3}] [expr {[lindex $top 3] - 0.5}] [expr {$x + 0.3}] [expr {[lindex $upper 1] + 0.5}]
-        set x [expr {[lindex $plate 2] - 0.5}]
-        b m3 [expr {$x - 0.21}] 21.85 [expr {$x + 0.21}] [expr {[lindex $plate 1] + 0.3}]
-        net 22.1 [list 27.3 $x]
-        via2 [gx $x] [gy 22.1]
-    }
 }
 
 # parts on the axis, and the tracks that both halves share
@@ -390,9 +372,9 @@ proc center {} {
     set pitch [expr {$l + 2.0}]
     set x0 [expr {-$pitch * $vmid_upper / 2 + 0.5}]
     for {set i 1} {$i <= $vmid_upper} {incr i} {
-        mos upper_$i pfet_g5v0d10v5 $w $l 1 [expr {$x0 + ($vmid_upper - $i) * $pitch}] [up 38.0]
+        mos upper_$i pfet_g5v0d10v5 $w $l 1 [expr {$x0 + ($vmid_upper - $i) * $pitch}] [up 38.0 2]
         diode upper_$i
-        if {$i > 1} {net [up 37.4] [list upper_[expr {$i - 1}].d upper_$i.s]}
+        if {$i > 1} {net [up 37.4 2] [list upper_[expr {$i - 1}].d upper_$i.s]}
     }
 
 
@@ -408,8 +390,103 @@ proc center {} {
     net 24.6 [list set.ldiode.s set.lpull.s set.n.s reset.ldiode.s reset.lpull.s reset.n.s reset.vmid.s latch_tap -30.5 30.5]
     net 27.0 [list set.vmid.s reset.vmid.d]
     net 27.6 [list set.vmid.d -29.7]
-    net [up 36.2] [list upper_1.s -27.3 27.3]
-    net [up 36.8] [list upper_$vmid_upper.d -29.7 29.7]
+    net [up 36.2 2] [list upper_1.s -27.3 27.3]
+    net [up 36.8 2] [list upper_$vmid_upper.d -29.7 29.7]
+}
+
+# buffer: nmos in the latch p-well above the node capacitors, pmos above the rings
+# the sense inverters of Q and QB are mirror images on the latch node risers; the set side runs to the left,
+# the reset side and the output stage to the right. y is counted from the VSSH track of the nmos band.
+proc buffer {} {
+    set ::oy [expr {$::oy + [up 33.4]}]
+    set ::mx -1
+    devices n 1.86 3.3 0.35 {sense_n_q 0.84 0.5 1 q_n 0.84 0.5 1 set_top 2 0.5 1 set_bottom 2 0.5 1 \
+        level_n2 0.42 0.5 1 level_n1 0.42 0.5 1 keep_n 0.42 4 1 set_delay_n1 0.42 1 1 set_delay_n2 0.42 1 1 \
+        set_delay_n3 0.42 1 1}
+    devices p 1.68 14.4 0.3 {sense_p_q 2 0.5 1 q_p 2 0.5 1 level_p2 1 0.5 1 level_p1 1 0.5 1 keep_p 0.42 4 1 \
+        set_delay_p1 0.42 1 1 set_delay_p2 0.42 1 1 set_delay_p3 0.42 1 1}
+    set ::mx 1
+    devices n 1.86 3.3 0.35 {sense_n_qb 0.84 0.5 1 reset_delay_n1 0.42 1 1 reset_delay_n2 0.42 1 1 \
+        reset_delay_n3 0.42 1 1 n2 1.5 0.5 1 n3 2.5 0.5 2 n4_1 3 0.5 3 n4_2 3 0.5 3}
+    devices p 1.68 14.4 0.3 {sense_p_qb 2 0.5 1 reset_delay_p1 0.42 1 1 reset_delay_p2 0.42 1 1 \
+        reset_delay_p3 0.42 1 1 reset_top 4 0.5 1 reset_bottom 4 0.5 1 p2 3.5 0.5 1 p3 3 0.5 4 \
+        p4_1 3.5 0.5 4 p4_2 3.5 0.5 4 p4_3 3.5 0.5 4}
+
+    # latch nodes up to the sense gates
+    foreach m {-1 1} suffix {q qb} {
+        set ::mx $m
+        b m3 2.19 -0.75 2.61 5.7
+        nets [list $suffix 2.4 [list 5.7 sense_n_$suffix.g 17.1 sense_p_$suffix.g]]
+    }
+    set ::mx 1
+
+    # tracks: 1.0 and 1.6 under the nmos, 5.7 to 7.5 over them, 10.6 to 11.8 under the pmos, 17.1 to 20.1 over them
+    nets [list \
+        q_n -3.3 {1.0 sense_n_q.s 5.7 q_n.g 11.8 sense_p_q.s 17.7 q_p.g} \
+        qb_n 3.3 {1.0 sense_n_qb.s 6.9 {reset_delay_n1.g level_n2.g} 11.2 sense_p_qb.s \
+            18.3 {reset_delay_p1.g reset_top.g level_p2.g}} \
+        q_s -4.6 {1.6 q_n.s 5.7 {set_top.g level_n1.g set_delay_n1.g} 11.2 q_p.s \
+            17.1 {level_p1.g set_delay_p1.g}} \
+        front -5.6 {1.0 {set_top.d level_n2.d keep_n.s} 6.3 n2.g 10.6 {level_p2.d keep_p.s reset_top.d} \
+            18.9 p2.g} \
+        set_1 [xof set_delay_n1.s] {1.6 set_delay_n1.s 6.9 set_delay_n2.g 11.2 set_delay_p1.s 17.1 set_delay_p2.g} \
+        set_2 [xof set_delay_n2.s] {1.6 set_delay_n2.s 5.7 set_delay_n3.g 11.8 set_delay_p2.s 17.1 set_delay_p3.g} \
+        set_end [xof set_delay_n3.s] {1.6 set_delay_n3.s 6.3 set_bottom.g 11.2 set_delay_p3.s}]
+    nets [list \
+        reset_1 4.6 {1.6 reset_delay_n1.s 5.7 reset_delay_n2.g 11.2 reset_delay_p1.s 17.1 reset_delay_p2.g} \
+        reset_2 [xof reset_delay_n2.s] {1.0 reset_delay_n2.s 6.9 reset_delay_n3.g 11.8 reset_delay_p2.s \
+            17.7 reset_delay_p3.g} \
+        reset_end [xof reset_delay_n3.s] {1.0 reset_delay_n3.s 11.8 reset_delay_p3.s 19.5 reset_bottom.g} \
+        stage_2 [xof n2.s] {1.6 n2.s 7.5 {keep_n.g n3.g} 11.2 p2.s 20.1 {keep_p.g p3.g}} \
+        stage_3 [xof n3.s] {1.6 n3.s 5.7 n4_*.g 11.8 p3.s 17.1 p4_*.g}]
+    net 1.6 {set_top.s set_bottom.d}
+    net 1.6 {level_n2.s level_n1.d}
+    net 11.2 {level_p2.s level_p1.d}
+    net 10.6 {reset_top.s reset_bottom.d}
+
+    # supplies, VSSH to the p+ ring and VH to its risers
+    net 0 {sense_n_q.d q_n.d set_bottom.s level_n1.s set_delay_n*.d keep_n.d sense_n_qb.d reset_delay_n*.d \
+        n2.d n3.d n4_*.d -22 22}
+    via1 [gx -22] [gy 0]; via1 [gx 22] [gy 0]
+    net 12.4 {sense_p_q.d q_p.d level_p1.s set_delay_p*.d keep_p.d sense_p_qb.d reset_delay_p*.d reset_bottom.s \
+        p2.d p3.d p4_*.d -27.3 27.3}
+    via2 [gx -27.3] [gy 12.4]; via2 [gx 27.3] [gy 12.4]
+
+    # output stage straps to the pins at the right edge of the well
+    # the outermost p4 sources sit under the VM and VSSH risers, so they reach the strap through the m2 track alone
+    strap VSSH 0 [lmap t [concat $::T(n2.d) $::T(n3.d) $::T(n4_1.d) $::T(n4_2.d)] {lindex $t 0}]
+    strap VH 12.4 [lmap t [concat $::T(p2.d) $::T(p3.d) $::T(p4_1.d) $::T(p4_2.d) $::T(p4_3.d)] {
+        if {[lindex $t 0] > 28.2} continue; lindex $t 0}]
+
+    # OUT on a wide riser between the nmos and pmos drains
+    net 1.0 {n4_*.s 19.3}
+    net 10.6 {p4_*.s 19.3}
+    b m3 18.55 0.75 20.05 10.85
+    foreach x {18.9 19.7} {
+        foreach y {1.0 10.6} {via2 [gx $x] [gy $y]}
+        foreach y {8.6 9.4} {via3 [gx $x] [gy $y]}
+    }
+    b m4 18.55 [expr {9.0 - $::strap_width / 2}] 41.0 [expr {9.0 + $::strap_width / 2}]
+    set ::pins(OUT) [list [gx 40.5] [gy 9.0]]
+    set ::oy [expr {$::oy - [up 33.4]}]
+}
+
+proc xof {terminal} {lindex $::T($terminal) 0 0}
+
+# a row of thick-oxide transistors of one kind: {name w l nf ...}
+proc devices {kind x y gap list} {
+    row $x $y $gap [concat {*}[lmap {name w l nf} $list {list $name ${kind}fet_g5v0d10v5 $w $l $nf}]]
+}
+
+# supply strap at local y over the listed source strips: a via stack on each, an m3 bar and an m4 strap to the edge
+proc strap {name y xs} {
+    set xs [lsort -real $xs]
+    foreach x $xs {via2 $x [gy $y]}
+    lassign [list [lindex $xs 0] [lindex $xs end] [expr {$::strap_width / 2}]] x1 x2 h
+    paint_at m3 [expr {$x1 - 0.23}] [gy [expr {$y - 0.3}]] [expr {$x2 + 0.23}] [gy [expr {$y + 0.3}]]
+    for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.8}]} {via3 $x [gy $y]}
+    paint_at m4 [expr {$x1 - 0.21}] [gy [expr {$y - $h}]] [gx 41.0] [gy [expr {$y + $h}]]
+    set ::pins($name) [list [gx 40.5] [gy $y]]
 }
 
 # MIM capacitor centred on x y, or only measured when placed is 0; returns the spans of its top plate,
@@ -427,18 +504,18 @@ proc mim {w l {x 0} {y 0} {placed 1}} {
 proc floating {} {
     global vmid_cap vmid_lower_caps node_cap
     set ::lift [expr {$node_cap eq "" ? 0 : [lindex $node_cap 0] + 2.1}]
-    b dnwell -38.0 -0.3 38.0 [up 40.5]
-    b nwell -38.4 -0.7 38.4 [up 40.9]
-    b nwell -22.6 23.1 22.6 [up 34.5]
+    b dnwell -38.0 -0.3 38.0 [up 40.5 2]
+    b nwell -38.4 -0.7 38.4 [up 40.9 2]
+    b nwell -22.6 23.1 22.6 [up 34.5 1]
     erase nwell
-    ring mvn -23.6 22.1 23.6 [up 35.5] 0.35
-    ring mvp -22.0 23.6 22.0 [up 34.0] 0.35
-    ring p -39.4 -2.0 39.4 [up 42.0] 0.35
-    foreach y [list 22.1 [up 35.5]] {
+    ring mvn -23.6 22.1 23.6 [up 35.5 1] 0.35
+    ring mvp -22.0 23.6 22.0 [up 34.0 1] 0.35
+    ring p -39.4 -2.0 39.4 [up 42.0 2] 0.35
+    foreach y [list 22.1 [up 35.5 1]] {
         for {set x -22.5} {$x <= 22.6} {set x [expr {$x + 2.5}]} {via1 [gx $x] [gy $y]}
         net $y {-27.3 27.3}
     }
-    foreach y [list 23.6 [up 34.0]] {
+    foreach y [list 23.6 [up 34.0 1]] {
         for {set x -21.0} {$x <= 21.1} {set x [expr {$x + 2.5}]} {via1 [gx $x] [gy $y]}
         net $y {-30.5 30.5}
     }
@@ -448,6 +525,7 @@ proc floating {} {
     set ::mx 1
     half reset dr 1
     center
+    buffer
 
     # vmid capacitors over the substrate above the well: the upper one on the left, VM above, VH and VSSH below
     lassign $vmid_cap w l
@@ -456,29 +534,29 @@ proc floating {} {
     set lanes {}
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        lassign [mim $w $l $x [up 54.5]] top contact plate
+        lassign [mim $w $l $x [up 54.5 2]] top contact plate
         lassign $top tx1 ty1 tx2 ty2
         lassign $plate px1 py1 px2 py2
         if {$i == 0} {
-            b m4 $tx1 [up 41.2] [expr {$tx1 + 2}] [expr {$ty1 + 0.5}]
-            b m4 $tx1 [up 41.2] -27.0 [up 41.8]
-            b m3 [expr {$px2 - 6}] [expr {$py2 - 0.3}] [expr {$px2 - 4}] [up 66.8]
+            b m4 $tx1 [up 41.2 2] [expr {$tx1 + 2}] [expr {$ty1 + 0.5}]
+            b m4 $tx1 [up 41.2 2] -27.0 [up 41.8 2]
+            b m3 [expr {$px2 - 6}] [expr {$py2 - 0.3}] [expr {$px2 - 4}] [up 66.8 2]
         } else {
-            b m4 [expr {$tx1 + 4}] [expr {$ty2 - 0.5}] [expr {$tx1 + 6}] [up 66.8]
-            b m3 [expr {$px1 + 4}] [up 42.2] [expr {$px1 + 6}] [expr {$py1 + 0.3}]
+            b m4 [expr {$tx1 + 4}] [expr {$ty2 - 0.5}] [expr {$tx1 + 6}] [up 66.8 2]
+            b m3 [expr {$px1 + 4}] [up 42.2 2] [expr {$px1 + 6}] [expr {$py1 + 0.3}]
             lappend lanes $px1 $px2
         }
     }
-    b m3 [expr {$px2 - 6 - ($count - 1) * $pitch}] [up 66.2] 0.6 [up 66.8]
-    b m4 [expr {[lindex $lanes 0] + 4}] [up 66.2] 36.6 [up 66.8]
-    via3 [gx 0] [gy [up 66.5]]
-    b m3 [expr {[lindex $lanes 0] + 4}] [up 42.2] 30.71 [up 42.8]
-    b m3 30.29 [up 34.0] 30.71 [up 42.8]
-    via3 [gx -27.3] [gy [up 41.5]]
-    via3 [gx 29.6] [gy [up 37.3]]
-    b m3 29.49 [up 36.8] 29.91 [up 37.6]
-    b m4 29.3 [up 37.0] 36.6 [up 37.6]
-    b m4 36.0 [up 37.0] 36.6 [up 66.8]
+    b m3 [expr {$px2 - 6 - ($count - 1) * $pitch}] [up 66.2 2] 0.6 [up 66.8 2]
+    b m4 [expr {[lindex $lanes 0] + 4}] [up 66.2 2] 36.6 [up 66.8 2]
+    via3 [gx 0] [gy [up 66.5 2]]
+    b m3 [expr {[lindex $lanes 0] + 4}] [up 42.2 2] 30.71 [up 42.8 2]
+    b m3 30.29 [up 34.0 1] 30.71 [up 42.8 2]
+    via3 [gx -27.3] [gy [up 41.5 2]]
+    via3 [gx 29.6] [gy [up 37.3 2]]
+    b m3 29.49 [up 36.8 2] 29.91 [up 37.6 2]
+    b m4 29.3 [up 37.0 2] 36.6 [up 37.6 2]
+    b m4 36.0 [up 37.0 2] 36.6 [up 66.8 2]
 }
 
 # VB divider: twelve pmos diodes in their own n-wells, drawn mirrored so that the chain runs from VH at the left,
@@ -548,10 +626,10 @@ proc core {} {
     vbias
     set ox 0; set oy 0; set mx 1
 
-    # sinks, the set one left of the axis and the reset one its mirror image
+    # sinks, the set one left of the axis, the reset one its mirror image and the replica centred on the axis
     set ox -71.5; set mx 1; sink set 45
     set ox 71.5; set mx -1; sink reset 45
-    set ox -23; set mx 1; sink replica 23
+    set ox -16.25; set mx 1; sink replica 16.25
     set ox 0; set mx 1
     foreach y {1.0 31.6} {
         paint_at m2 -77.2 [expr {$y - 0.2}] 77.2 [expr {$y + 0.2}]
@@ -579,7 +657,9 @@ proc core {} {
         via2 $x 32.2; via2 $x 58.3
     }
     riser 0 [list 32.2 56.5 63.8 65.7]
-    paint_at m2 0 32.0 22.0 32.4
+    # DX runs as far as DS and DR, centred on the axis
+    set reach [expr {(-26.25 - [lindex $T(set.n2.d) 0 0] + 0.25) / 2}]
+    paint_at m2 -$reach 32.0 $reach 32.4
 
     # VH down to the divider
     paint_at m4 -78.8 -19.0 -78.2 59.2
@@ -589,8 +669,9 @@ proc core {} {
     # ports
     pin VDDL metal2 -71.0 14.6
     pin VSS metal1 -77 20.0
-    pin VH metal4 -50.0 58.9
-    pin VSSH metal3 -30.5 80.6
+    pin VH metal4 {*}$::pins(VH)
+    pin VSSH metal4 {*}$::pins(VSSH)
+    pin OUT metal4 {*}$::pins(OUT)
     pin PB metal2 -71.0 27.8
     pin SETG metal2 [lindex $T(set.n1.g) 0 0] 45.0
     pin RSTG metal2 [lindex $T(reset.n1.g) 0 0] 45.0
