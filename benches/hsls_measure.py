@@ -4,7 +4,8 @@
 Each bench writes its waveforms with ngspice's wrdata (one time column, a header of vector
 names) into its run folder. Every figure is taken from those waveforms: input edges from IN,
 ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH, and the slew
-benches' latch margin from Q and QB.
+benches' diode drive from VH and the two mirror diode nodes. The latch bench writes one row for
+each step of its search instead.
 """
 import math
 import os
@@ -17,19 +18,22 @@ DELAY_LIMIT = 6e-9
 SETTLE = 10e-9
 # a change of VSSH faster than this counts as a ramp
 RAMP_RATE = 0.1e9
+# OUT is off its rail beyond this fraction of VH
+RAIL_BAND = 0.1
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_table(path, names):
+def read_rows(path, first, names):
+    """Columns of a table with a header line of names, first being the name of its first column."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    if not header or header[0].lower() not in ("time", "v(time)"):
+    if not header or header[0].lower() not in (first, f"v({first})"):
         raise MeasureError(f"{path} has no header of vector names")
     columns = {}
     for name in names:
@@ -37,7 +41,7 @@ def read_table(path, names):
             columns[name] = header.index(name)
         except ValueError:
             raise MeasureError(f"{path} has no column {name}") from None
-    table = {name: [] for name in ("time", *names)}
+    table = {name: [] for name in (first, *names)}
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if not words:
@@ -50,9 +54,14 @@ def read_table(path, names):
             raise MeasureError(f"{path}:{number}: not a number") from None
         if not all(map(math.isfinite, values)):
             raise MeasureError(f"{path}:{number}: not a finite number")
-        table["time"].append(values[0])
+        table[first].append(values[0])
         for name, column in columns.items():
             table[name].append(values[column])
+    return table
+
+
+def read_table(path, names):
+    table = read_rows(path, "time", names)
     if len(table["time"]) < 2:
         raise MeasureError(f"{path} holds no waveform")
     if any(later < earlier for earlier, later in zip(table["time"], table["time"][1:])):
@@ -191,33 +200,47 @@ def mismatches(times, out, vh, windows):
     return count
 
 
-def wrong_at(times, out, vh, moment, level):
-    """Whether the first sample at or after moment disagrees with level, as mismatches reads it."""
-    value = next((value for when, value in zip(times, out) if when >= moment), out[-1])
-    return (value > vh / 2) != level
+def off_rail(value, vh, level):
+    """Whether OUT less VSSH lies further than RAIL_BAND of VH from the rail that level asks for."""
+    return value < (1 - RAIL_BAND) * vh if level else value > RAIL_BAND * vh
 
 
-def latch_margin(times, q, qb, windows):
-    """Least difference, over the held intervals, of the latch node that IN holds high less the
-    one it holds low; negative where the latch is in the other state."""
-    least = None
+def excursions(times, out, vh, begin, end, level):
+    """Start times of the excursions of OUT off its rail between begin and end, each contiguous
+    run of simulated points off the rail counted once."""
+    starts, off_before = [], False
+    for moment, value in zip(times, out):
+        if moment < begin or moment > end:
+            continue
+        off = off_rail(value, vh, level)
+        if off and not off_before:
+            starts.append(moment)
+        off_before = off
+    return starts
+
+
+def diode_drive(table, windows):
+    """Peak source-to-gate voltage, over the held intervals, of the mirror diode whose outputs pull
+    the latch towards the other state: DR while IN holds it set, DS while IN holds it reset."""
+    peak = None
     for begin, end, level, _ in windows:
-        for moment, high, low in zip(times, q, qb):
+        node = table["dr"] if level else table["ds"]
+        for moment, supply, gate in zip(table["time"], table["vh"], node):
             if begin <= moment <= end:
-                margin = high - low if level else low - high
-                least = margin if least is None else min(least, margin)
-    if least is None:
+                drive = supply - gate
+                peak = drive if peak is None else max(peak, drive)
+    if peak is None:
         raise MeasureError("no sample lies in a held interval")
-    return least
+    return peak
 
 
 def slew_figures(table, vdd, vh, start):
-    """Upsets while IN is held, input edges inside a ramp that OUT failed to follow, and the
-    latch's least margin while held.
+    """Upsets while IN is held, input edges inside a ramp that OUT failed to follow, and the peak
+    drive of the mirror diode that threatens the held state.
 
-    After an edge inside a ramp, OUT is first judged SETTLE after the end of that ramp: a wrong
-    state there is a miss of that edge, and every later change of state in the interval is an
-    upset, as in any other held interval."""
+    An upset is an excursion of OUT off its rail at any simulated point of a held interval. After
+    an edge inside a ramp, OUT is first judged SETTLE after the end of that ramp: OUT off its rail
+    there is a miss of that edge, and every later excursion in the interval is an upset."""
     times, out, in_edges, _ = signals(table, vdd, vh)
     in_edges = [edge for edge in in_edges if edge[0] >= start]
     moving = ramps(times, table["vssh"])
@@ -236,14 +259,14 @@ def slew_figures(table, vdd, vh, start):
             begin = max(begin, ramp_end[opened] + SETTLE)
             if begin >= end:
                 raise MeasureError("the next edge comes before an edge inside a ramp could settle")
-            missed = wrong_at(times, out, vh, begin, level)
-            failed += missed
-            upsets += mismatches(times, out, vh, [(begin, end, level, opened)]) - missed
-        else:
-            upsets += mismatches(times, out, vh, [(begin, end, level, opened)])
+        found = excursions(times, out, vh, begin, end, level)
+        if opened in ramp_end and found and found[0] == next(moment for moment in times if moment >= begin):
+            failed += 1
+            found = found[1:]
+        upsets += len(found)
         judged.append((begin, end, level, opened))
-    margin = latch_margin(times, table["q"], table["qb"], judged)
-    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed, "latch_margin_v": margin}
+    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed,
+            "diode_drive_v": diode_drive(table, judged)}
 
 
 def function_errors(table, vdd, vh, start):
@@ -280,6 +303,52 @@ def startup_errors(table, vdd, vh):
     return {"errors": errors, "checks": len(resets)}
 
 
+def latch_side(rows, vh):
+    """Largest current that one side's steps held, the smallest that flipped the latch, and the
+    diode's drive at the step that held.
+
+    A step holds when the latch keeps its state and OUT stays on its rail throughout."""
+    reset = rows[0]["side"] > 0
+    held, failed, flipped = [], [], []
+    for row in rows:
+        if (row["before"] < 0) != reset:
+            raise MeasureError("the latch was not in its starting state when the current began")
+        flip = (row["after"] < 0) != reset
+        moved = off_rail(row["out_low"], vh, True) if not reset else off_rail(row["out_high"], vh, False)
+        if flip:
+            flipped.append(row["current"])
+        if flip or moved:
+            failed.append(row["current"])
+        else:
+            held.append((row["current"], row["drive"]))
+    if not flipped:
+        raise MeasureError("no step flipped the latch")
+    hold, drive = max(held, default=(0.0, None))
+    if held and hold >= min(failed):
+        raise MeasureError("a step held above a current that had failed")
+    return hold, min(flipped), drive
+
+
+def latch_figures(table, vh):
+    """The worse side's hold and flip current, out of DS with the latch reset (side 1) or out of
+    DR with the latch set (side 0)."""
+    names = ("current", "before", "after", "out_low", "out_high", "drive")
+    sides = {}
+    for index, side in enumerate(table["side"]):
+        if side not in (0, 1):
+            raise MeasureError(f"side {side:g} is neither 0 nor 1")
+        row = {"side": side, **{name: table[name][index] for name in names}}
+        sides.setdefault(side, []).append(row)
+    if set(sides) != {0, 1}:
+        raise MeasureError("the record lacks one side's steps")
+    results = [latch_side(rows, vh) for _, rows in sorted(sides.items())]
+    hold, _, drive = min(results, key=lambda result: result[0])
+    figures = {"hold_ua": hold * 1e6, "flip_ua": max(result[1] for result in results) * 1e6}
+    if drive is not None:
+        figures["hold_drive_v"] = drive
+    return figures
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None:
@@ -291,8 +360,9 @@ def environment_number(name):
 
 
 def main(argv):
-    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "q", "qb"],
-             "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"]}
+    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "vh", "ds", "dr"],
+             "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"],
+             "latch": ["current", "before", "after", "out_low", "out_high", "drive"]}
     if len(argv) < 2 or argv[1] not in kinds:
         print(f"usage: hsls_measure.py {'|'.join(kinds)} [START_NS]", file=sys.stderr)
         return 2
@@ -301,13 +371,18 @@ def main(argv):
         start = float(argv[2]) * 1e-9 if len(argv) > 2 else 0.0
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd, vh = environment_number("SIGNOFF_VDD"), environment_number("SIGNOFF_VH")
-        table = read_table(folder / f"{kind}.txt", kinds[kind])
+        if kind == "latch":
+            table = read_rows(folder / "latch.txt", "side", kinds[kind])
+        else:
+            table = read_table(folder / f"{kind}.txt", kinds[kind])
         if kind == "delay":
             figures = delay_figures(table, vdd, vh, start)
         elif kind == "slew":
             figures = slew_figures(table, vdd, vh, start)
         elif kind == "function":
             figures = function_errors(table, vdd, vh, start)
+        elif kind == "latch":
+            figures = latch_figures(table, vh)
         else:
             figures = startup_errors(table, vdd, vh)
     except (MeasureError, ValueError) as error:

@@ -22,16 +22,17 @@ Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
 .csparam tstop={tend}
 .control
 set num_threads=1
-save v(in) v(out) v(vssh) v(xbench.xdut.q) v(xbench.xdut.qb)
+save v(in) v(out) v(vssh) v(vh) v(xbench.xdut.xcore.ds) v(xbench.xdut.xcore.dr)
 tran 20p $&tstop 0 250p
 
 let out = v(out)
 let vssh = v(vssh)
 let in = v(in)
-let q = v(xbench.xdut.q)
-let qb = v(xbench.xdut.qb)
+let vh = v(vh)
+let ds = v(xbench.xdut.xcore.ds)
+let dr = v(xbench.xdut.xcore.dr)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata slew.txt in out vssh q qb
+wrdata slew.txt in out vssh vh ds dr
 .endc

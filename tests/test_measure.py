@@ -9,6 +9,7 @@ import hsls_measure as measure  # noqa: E402
 
 VDD, VH = 1.8, 5.0
 STEP = 0.05e-9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def steps(length):
@@ -36,11 +37,11 @@ def square(times, edges, high, low=0.0, start_high=False):
 def table(times, in_edges, out_edges, vssh=None, start_high=False, out_high=None):
     vssh = vssh or [0.0] * len(times)
     out = square(times, out_edges, VH, start_high=start_high if out_high is None else out_high)
-    # the latch nodes follow OUT: Q with it and QB opposite
+    # both mirror diodes idle with their gates at VH
     return {"time": times, "in": square(times, in_edges, VDD, start_high=start_high),
             "out": [value + ground for value, ground in zip(out, vssh)], "vssh": vssh,
-            "q": [value + ground for value, ground in zip(out, vssh)],
-            "qb": [VH - value + ground for value, ground in zip(out, vssh)]}
+            "vh": [VH + ground for ground in vssh], "ds": [VH + ground for ground in vssh],
+            "dr": [VH + ground for ground in vssh]}
 
 
 def test_delay_known_answer():
@@ -139,45 +140,152 @@ def test_slew_counts_an_upset_after_an_edge_inside_a_ramp():
     assert (figures["ramp_edges"], figures["ramp_misses"], figures["upsets"]) == (1, 0, 0)
 
 
-def dip(values, times, moment, depth):
-    return [value - depth if abs(when - moment) < STEP / 2 else value for value, when in zip(values, times)]
+def dip(values, times, moment, depth, points=1):
+    """values less depth at the given number of simulated points from moment on."""
+    first = next(index for index, when in enumerate(times) if when >= moment - STEP / 2)
+    return [value - depth if first <= index < first + points else value for index, value in enumerate(values)]
 
 
-def test_slew_latch_margin_known_answer():
+def test_slew_counts_a_glitch_at_a_single_point():
     times = steps(150e-9)
     vssh = ramp(times, 50e-9, 1e9)
     held = table(times, [20e-9], [22e-9], vssh=vssh)
-    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH)
-    # Q, held high, dips by 0.8 V during the ramp; before IN rises QB is the node held high
-    held["q"] = dip(held["q"], times, 52e-9, 0.8)
-    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH - 0.8)
-    held["qb"] = dip(held["qb"], times, 10e-9, 1.5)
-    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH - 1.5)
+    held["out"] = dip(held["out"], times, 52e-9, 0.5 * VH)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["upsets"] == 1
 
 
-@pytest.mark.parametrize("first, second", [(0.3, 1.1), (1.1, 0.3)])
-def test_slew_latch_margin_takes_least_in_either_order(first, second):
+def test_slew_counts_each_excursion_once():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    held = table(times, [20e-9], [22e-9], vssh=vssh)
+    held["out"] = dip(held["out"], times, 52e-9, 0.3 * VH, points=20)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["upsets"] == 1
+    held["out"] = dip(held["out"], times, 80e-9, 0.3 * VH, points=3)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["upsets"] == 2
+
+
+@pytest.mark.parametrize("depth, upsets", [(0.095 * VH, 0), (0.105 * VH, 1)])
+def test_slew_rail_band(depth, upsets):
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    high = table(times, [20e-9], [22e-9], vssh=vssh)
+    high["out"] = dip(high["out"], times, 53e-9, depth, points=4)
+    assert measure.slew_figures(high, VDD, VH, 0.0)["upsets"] == upsets
+    # IN low from 20 ns, and OUT bumps up from VSSH
+    low = table(times, [20e-9], [22e-9], vssh=vssh, start_high=True)
+    low["out"] = dip(low["out"], times, 53e-9, -depth, points=4)
+    assert measure.slew_figures(low, VDD, VH, 0.0)["upsets"] == upsets
+
+
+def test_slew_diode_drive_known_answer():
+    times = steps(150e-9)
+    vssh = ramp(times, 50e-9, 1e9)
+    held = table(times, [20e-9], [22e-9], vssh=vssh)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["diode_drive_v"] == pytest.approx(0.0)
+    # IN holds the latch set, so DR is the diode that threatens it and DS is not counted
+    held["dr"] = dip(held["dr"], times, 52e-9, 0.7)
+    held["ds"] = dip(held["ds"], times, 60e-9, 1.5)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["diode_drive_v"] == pytest.approx(0.7)
+    # before IN rises DS threatens, and before the start it is not counted
+    held["ds"] = dip(held["ds"], times, 5e-9, 0.9)
+    held["ds"] = dip(held["ds"], times, 14e-9, 1.1)
+    assert measure.slew_figures(held, VDD, VH, 12e-9)["diode_drive_v"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.9), (0.9, 0.4)])
+def test_slew_diode_drive_takes_peak_in_either_order(first, second):
     times = steps(200e-9)
     vssh = [rise + fall - 5.0 for rise, fall in zip(ramp(times, 50e-9, 1e9), ramp(times, 120e-9, 1e9, rise=False))]
-    # IN high from 20 ns: Q is held high through both ramps
     held = table(times, [20e-9], [22e-9], vssh=vssh)
-    held["q"] = dip(dip(held["q"], times, 53e-9, first), times, 123e-9, second)
-    assert measure.slew_figures(held, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(VH - max(first, second))
+    held["dr"] = dip(dip(held["dr"], times, 53e-9, first), times, 123e-9, second)
+    assert measure.slew_figures(held, VDD, VH, 0.0)["diode_drive_v"] == pytest.approx(max(first, second))
 
 
-def test_slew_latch_margin_is_negative_in_the_wrong_state():
-    times = steps(150e-9)
-    vssh = ramp(times, 50e-9, 1e9)
-    never = table(times, [20e-9], [], vssh=vssh)
-    assert measure.slew_figures(never, VDD, VH, 0.0)["latch_margin_v"] == pytest.approx(-VH)
-
-
-def test_slew_needs_the_latch_nodes(tmp_path):
+def test_slew_needs_the_diode_nodes(tmp_path):
     script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
     write(tmp_path / "slew.txt", [[0, 0, 0, 0], [1e-9, 0, 0, 0]])
     done = subprocess.run([sys.executable, str(script), "slew"], env=env, capture_output=True, text=True)
-    assert done.returncode != 0 and "no column q" in done.stderr
+    assert done.returncode != 0 and "no column vh" in done.stderr
+
+
+def step(side, current, flipped=False, moved=False, drive=1.0):
+    """One row of the latch search: side 1 starts reset, side 0 starts set."""
+    before = -VH if side else VH
+    after = -before if flipped else before
+    rail = 0.0 if side else VH
+    bump = (0.5 if moved or flipped else 0.01) * VH * (1 if side else -1)
+    return {"side": side, "current": current, "before": before, "after": after,
+            "out_low": min(rail, rail + bump), "out_high": max(rail, rail + bump), "drive": drive}
+
+
+def steps_table(rows):
+    names = ("side", "current", "before", "after", "out_low", "out_high", "drive")
+    return {name: [row[name] for row in rows] for name in names}
+
+
+def test_latch_known_answer():
+    rows = [step(1, 20e-6, flipped=True), step(1, 10e-6, drive=1.2), step(1, 15e-6, flipped=True),
+            step(0, 20e-6, flipped=True), step(0, 10e-6, drive=1.2), step(0, 15e-6, flipped=True)]
+    figures = measure.latch_figures(steps_table(rows), VH)
+    assert figures == pytest.approx({"hold_ua": 10.0, "flip_ua": 15.0, "hold_drive_v": 1.2})
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_latch_takes_the_worse_side_in_either_order(order):
+    weak, strong = order
+    rows = [step(weak, 8e-6, drive=1.1), step(weak, 12e-6, flipped=True),
+            step(strong, 14e-6, drive=1.3), step(strong, 30e-6, flipped=True)]
+    figures = measure.latch_figures(steps_table(rows), VH)
+    assert figures == pytest.approx({"hold_ua": 8.0, "flip_ua": 30.0, "hold_drive_v": 1.1})
+
+
+def test_latch_output_glitch_is_not_a_hold():
+    # OUT leaves its rail at 12 uA while the latch keeps its state
+    rows = [step(1, 20e-6, flipped=True), step(1, 12e-6, moved=True), step(1, 6e-6),
+            step(0, 20e-6, flipped=True), step(0, 10e-6)]
+    figures = measure.latch_figures(steps_table(rows), VH)
+    assert (figures["hold_ua"], figures["flip_ua"]) == pytest.approx((6.0, 20.0))
+
+
+def test_latch_holds_nothing():
+    rows = [step(1, 20e-6, flipped=True), step(1, 1e-6, flipped=True), step(0, 20e-6, flipped=True)]
+    figures = measure.latch_figures(steps_table(rows), VH)
+    assert figures == pytest.approx({"hold_ua": 0.0, "flip_ua": 20.0})
+
+
+@pytest.mark.parametrize("rows", [
+    [step(1, 20e-6), step(0, 20e-6, flipped=True)],
+    [step(1, 20e-6, flipped=True)],
+    [step(1, 20e-6, flipped=True), step(1, 25e-6), step(0, 20e-6, flipped=True)],
+    [dict(step(1, 20e-6, flipped=True), before=VH), step(0, 20e-6, flipped=True)],
+])
+def test_latch_refuses_a_broken_search(rows):
+    # no flip on one side, one side missing, a hold above a flip, a wrong starting state
+    with pytest.raises(measure.MeasureError):
+        measure.latch_figures(steps_table(rows), VH)
+
+
+def run_latch(folder, source=None):
+    script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
+    if source is not None:
+        (folder / "latch.txt").write_text((CASES / source).read_text())
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, str(script), "latch"], env=env, capture_output=True, text=True)
+
+
+def test_latch_command(tmp_path):
+    done = run_latch(tmp_path, "latch_steps.txt")
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["hold_ua"]) == pytest.approx(3.125)
+    assert float(figures["flip_ua"]) == pytest.approx(3.90625)
+
+
+@pytest.mark.parametrize("source", [None, "latch_garbled.txt", "latch_header.txt"])
+def test_latch_command_fails_on_missing_and_garbled_input(tmp_path, source):
+    done = run_latch(tmp_path, source)
+    assert done.returncode != 0 and done.stdout == ""
 
 
 def test_function_counts_late_edges():
