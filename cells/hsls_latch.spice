@@ -1,11 +1,12 @@
 .subckt hsls_latch VH VSSH Q QB SN RN
 
 * cross-coupled inverters
-* long and narrow to keep the latch weak, so a one-sided 48 uA still holds at ss 125 C and 94 uA flips it at ff -40 C
-Xpq Q QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnq Q QB VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpqb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnqb QB Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sized on the latch testbench, the weakest hold at ss 125 C against the strongest latch at ff -40 C:
+* 12.5 uA drawn out of one mirror diode still holds it at ss 125 C and 31 uA flips it at ff -40 C
+Xpq Q QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnq Q QB VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpqb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnqb QB Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * set pull-down mirror
 * six units, equal to the pmos output ratio, so rise and fall see the same current;

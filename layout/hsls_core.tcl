@@ -307,11 +307,11 @@ proc half {p d lane} {
     mos $p.return pfet_g5v0d10v5 $w $l 1 8.6 10.6
     lassign $cascode w l
     set x [row 1.9 17.3 0.3 [list $p.cascode pfet_g5v0d10v5 $w $l $k $p.cascode_pull pfet_g5v0d10v5 $w $l 1]]
-    mos $p.p pfet_g5v0d10v5 0.42 1 1 [expr {$x + 0.6}] 17.3
+    mos $p.p pfet_g5v0d10v5 0.84 0.6 1 [expr {$x + 0.6}] 17.3
 
     # latch devices
     set x [row 0.8 28.9 0.5 [list $p.ldiode nfet_g5v0d10v5 1 0.5 1 $p.lpull nfet_g5v0d10v5 1 0.5 $k \
-        $p.n nfet_g5v0d10v5 0.42 2 1]]
+        $p.n nfet_g5v0d10v5 0.84 0.5 1]]
     lassign $::vmid_diode w l
     mos $p.vmid nfet_g5v0d10v5 $w $l 1 [expr {$x + 0.5}] 28.9
     diode $p.vmid
