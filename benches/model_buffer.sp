@@ -22,10 +22,10 @@ Cload out vssh {cload}
 set num_threads=1
 save v(xbuffer.q_n) v(xbuffer.qb_n)
 tran 10p 50n 0 20p
-meas tran rise_sense_high when v(xbuffer.q_n)=$&sense_high fall=1
-meas tran rise_sense_low when v(xbuffer.q_n)=$&sense_low fall=1
-meas tran fall_sense_high when v(xbuffer.qb_n)=$&sense_high fall=1
-meas tran fall_sense_low when v(xbuffer.qb_n)=$&sense_low fall=1
+meas tran rise_sense_high when v(xbuffer.q_n)=$&sense_high fall=1 from=5n
+meas tran rise_sense_low when v(xbuffer.q_n)=$&sense_low fall=1 from=5n
+meas tran fall_sense_high when v(xbuffer.qb_n)=$&sense_high fall=1 from=25n
+meas tran fall_sense_low when v(xbuffer.qb_n)=$&sense_low fall=1 from=25n
 let rise_sense_slope = sense_step/(rise_sense_low - rise_sense_high)
 let fall_sense_slope = sense_step/(fall_sense_low - fall_sense_high)
 print rise_sense_slope fall_sense_slope
