@@ -43,23 +43,26 @@ Xinv_early_strobe_p early_strobe ramp_strobe VDDL VDDL sky130_fd_pr__pfet_01v8 w
 * refresh strobe
 * every inner stack node has a keeper for each input below it, so no inner node floats when an input falls.
 * Each stack has the input that normally rises last at its output end, where its edge cannot lift a kept node.
+* Where the complement of that input is at hand, the keeper is a follower gated by it, so an NMOS stack node
+* rests a threshold below VDDL and a PMOS stack node a threshold above VSS. A node kept at the rail was kicked
+* 0.18 V past it by the gates around it at ss_cold.
 Xnand_strobe_n2 strobe_b RFS strobe_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_n1 strobe_n1 early_strobe VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_p2 strobe_b RFS VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_p1 strobe_b early_strobe VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_strobe_keep1 strobe_n1 early_strobe VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_strobe_keep1 VDDL ramp_strobe strobe_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xinv_strobe_n strobe strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xinv_strobe_p strobe strobe_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnor_strobe_set_p2 strobe_set strobe_b strobe_set_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_strobe_set_p1 strobe_set_p1 INIT VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_strobe_set_n2 strobe_set strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_strobe_set_n1 strobe_set INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xnor_strobe_set_keep1 strobe_set_p1 INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnor_strobe_set_keep1 VSS init_b strobe_set_p1 VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xnand_reset_ok_n2 strobe_reset_ok IN reset_ok_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_reset_ok_n1 reset_ok_n1 init_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_reset_ok_p2 strobe_reset_ok IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_reset_ok_p1 strobe_reset_ok init_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_reset_ok_keep1 reset_ok_n1 init_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_reset_ok_keep1 VDDL INIT reset_ok_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * set_b ends a start-up reset strobe as soon as IN rises, so the newer edge wins
 Xnand_strobe_reset_n3 strobe_reset_b strobe strobe_reset_n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_reset_n2 strobe_reset_n2 strobe_reset_ok strobe_reset_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,9 +70,11 @@ Xnand_strobe_reset_n1 strobe_reset_n1 set_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 
 Xnand_strobe_reset_p3 strobe_reset_b strobe VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_reset_p2 strobe_reset_b strobe_reset_ok VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_reset_p1 strobe_reset_b set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_strobe_reset_keep22 strobe_reset_n2 strobe_reset_ok VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xnand_strobe_reset_keep21 strobe_reset_n2 set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xnand_strobe_reset_keep11 strobe_reset_n1 set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* IN stands for the complement of strobe_reset_ok while INIT is low; while INIT is high this keeper and the
+* stack below it can conduct together, for the length of the start-up strobe only
+Xnand_strobe_reset_keep22 VDDL IN strobe_reset_n2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_strobe_reset_keep21 VDDL setg_on strobe_reset_n2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_strobe_reset_keep11 VDDL setg_on strobe_reset_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xinv_strobe_reset_n strobe_reset strobe_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xinv_strobe_reset_p strobe_reset strobe_reset_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -85,26 +90,26 @@ Xnand_set_n2 set_b IN set_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 Xnand_set_n1 set_n1 set_window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_set_p2 set_b IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_set_p1 set_b set_window VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_set_keep1 set_n1 set_window VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_set_keep1 VDDL set_window_b set_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * reset request
 Xnor_fall_p2 fall_pulse IN fall_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_fall_p1 fall_p1 fall_done VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_fall_n2 fall_pulse IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_fall_n1 fall_pulse fall_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xnor_fall_keep1 fall_p1 fall_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnor_fall_keep1 VSS early_fall fall_p1 VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xnor_reset_p2 reset_b fall_pulse reset_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_reset_p1 reset_p1 strobe_reset VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_reset_n2 reset_b fall_pulse VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_reset_n1 reset_b strobe_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xnor_reset_keep1 reset_p1 strobe_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnor_reset_keep1 VSS strobe_reset_b reset_p1 VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * replica request
 Xnand_request_n2 request set_b request_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_request_n1 request_n1 reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_request_p2 request set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_request_p1 request reset_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_request_keep1 request_n1 reset_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_request_keep1 VDDL rstg_on request_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xinv_request_n request_b request VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xinv_request_p request_b request VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnor_busy_p2 busy_b setg_active busy_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -129,22 +134,24 @@ Xnand_replica_n1 replica_n1 early_replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=
 Xnand_replica_p3 replica_b busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_replica_p2 replica_b request_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_replica_p1 replica_b early_replica VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_replica_keep22 replica_n2 request_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xnand_replica_keep21 replica_n2 early_replica VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xnand_replica_keep11 replica_n1 early_replica VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_replica_keep22 VDDL request replica_n2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_replica_keep21 VDDL ramp_replica replica_n2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_replica_keep11 VDDL ramp_replica replica_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * SETG bootstrap
 Xinv_setg_on_n setg_on set_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_setg_on_p setg_on set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv_setg_on_b_n setg_on_b setg_on VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xinv_setg_on_b_p setg_on_b setg_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* weak, for slow edges into the lag pair, whose output a fast edge kicked 0.16 V past VDDL
+Xinv_setg_on_b_n setg_on_b setg_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_setg_on_b_p setg_on_b setg_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the lag pair holds the bottom plate until the switch has closed, or the precharge switch drains the boost
 Xinv_setg_lag_n setg_lag setg_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xinv_setg_lag_p setg_lag setg_on_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xinv_setg_lag_b_n setg_lag_b setg_lag VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xinv_setg_lag_b_p setg_lag_b setg_lag VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xinv_setg_bottom_n setg_bottom setg_lag_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinv_setg_bottom_p setg_bottom setg_lag_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half width for slower plate edges, which kicked bottom_b 0.15 V past VDDL
+Xinv_setg_bottom_n setg_bottom setg_lag_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv_setg_bottom_p setg_bottom setg_lag_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv_setg_bottom_b_n setg_bottom_b setg_bottom VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_setg_bottom_b_p setg_bottom_b setg_bottom VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * setg_active rises with set_b and falls only after the bottom plate has fallen, so the gate charge goes back
@@ -153,7 +160,7 @@ Xnand_setg_active_n2 setg_active setg_bottom_b setg_active_n1 VSS sky130_fd_pr__
 Xnand_setg_active_n1 setg_active_n1 set_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnand_setg_active_p2 setg_active setg_bottom_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnand_setg_active_p1 setg_active set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnand_setg_active_keep1 setg_active_n1 set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_setg_active_keep1 VDDL setg_on setg_active_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * thick oxide, because the plates kick the switch gate about 0.2 V past the rails
 Xinv_setg_off_n setg_off setg_active VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv_setg_off_p setg_off setg_active VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -167,21 +174,23 @@ Xpull_setg SETG setg_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 
 * RSTG bootstrap
 Xinv_rstg_on_n rstg_on reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_rstg_on_p rstg_on reset_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv_rstg_on_b_n rstg_on_b rstg_on VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xinv_rstg_on_b_p rstg_on_b rstg_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* weak, for slow edges into the lag pair, whose output a fast edge kicked 0.16 V past VDDL
+Xinv_rstg_on_b_n rstg_on_b rstg_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_rstg_on_b_p rstg_on_b rstg_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_rstg_lag_n rstg_lag rstg_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xinv_rstg_lag_p rstg_lag rstg_on_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xinv_rstg_lag_b_n rstg_lag_b rstg_lag VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xinv_rstg_lag_b_p rstg_lag_b rstg_lag VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xinv_rstg_bottom_n rstg_bottom rstg_lag_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinv_rstg_bottom_p rstg_bottom rstg_lag_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half width for slower plate edges, which kicked bottom_b 0.15 V past VDDL
+Xinv_rstg_bottom_n rstg_bottom rstg_lag_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv_rstg_bottom_p rstg_bottom rstg_lag_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv_rstg_bottom_b_n rstg_bottom_b rstg_bottom VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_rstg_bottom_b_p rstg_bottom_b rstg_bottom VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnand_rstg_active_n2 rstg_active rstg_bottom_b rstg_active_n1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnand_rstg_active_n1 rstg_active_n1 reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnand_rstg_active_p2 rstg_active rstg_bottom_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnand_rstg_active_p1 rstg_active reset_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnand_rstg_active_keep1 rstg_active_n1 reset_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_rstg_active_keep1 VDDL rstg_on rstg_active_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xinv_rstg_off_n rstg_off rstg_active VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv_rstg_off_p rstg_off rstg_active VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xboost_rstg_cap rstg_top rstg_bottom sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
@@ -192,21 +201,23 @@ Xpull_rstg RSTG rstg_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 
 * REPG bootstrap
 Xinv_repg_on_n repg_on replica_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_repg_on_p repg_on replica_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv_repg_on_b_n repg_on_b repg_on VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xinv_repg_on_b_p repg_on_b repg_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* weak, for slow edges into the lag pair, whose output a fast edge kicked 0.16 V past VDDL
+Xinv_repg_on_b_n repg_on_b repg_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_repg_on_b_p repg_on_b repg_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_repg_lag_n repg_lag repg_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xinv_repg_lag_p repg_lag repg_on_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xinv_repg_lag_b_n repg_lag_b repg_lag VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xinv_repg_lag_b_p repg_lag_b repg_lag VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xinv_repg_bottom_n repg_bottom repg_lag_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinv_repg_bottom_p repg_bottom repg_lag_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half width for slower plate edges, which kicked bottom_b 0.15 V past VDDL
+Xinv_repg_bottom_n repg_bottom repg_lag_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv_repg_bottom_p repg_bottom repg_lag_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv_repg_bottom_b_n repg_bottom_b repg_bottom VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_repg_bottom_b_p repg_bottom_b repg_bottom VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnand_repg_active_n2 repg_active repg_bottom_b repg_active_n1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnand_repg_active_n1 repg_active_n1 replica_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnand_repg_active_p2 repg_active repg_bottom_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnand_repg_active_p1 repg_active replica_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnand_repg_active_keep1 repg_active_n1 replica_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xnand_repg_active_keep1 VDDL repg_on repg_active_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xinv_repg_off_n repg_off repg_active VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv_repg_off_p repg_off repg_active VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xboost_repg_cap repg_top repg_bottom sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
