@@ -127,8 +127,14 @@ conducts above about 5.3 V when VSSH is at 5 V.
 
 Each latch node is driven push-pull: a set pulse pulls Q up through the mirror output of ratio 6
 and pulls QB down through an NMOS mirror on VSSH fed by the mirror's second output, and a reset
-pulse does the same the other way round. Both output edges take the same path, which keeps the
-skew small. Each output group drives its node through a PMOS cascode whose gate sits on VM, a
+pulse does the same the other way round. The pull-up is the faster of the two, so the node pulled
+up crosses half of VH about 0.9 ns before the other one falls at ss_cold, and both nodes are high
+together for a short time at every flip. The buffer therefore takes each output edge from the
+node that is pulled up. Its front end senses Q and QB with equal inverters whose trip point sits
+near half of VH, fires a short pulse on the front node when either one rises (Q rising drives OUT
+high, QB rising drives it low), and holds the front node with a keeper between edges. A level path
+that conducts only while Q and QB disagree sets OUT when a reset or refresh finds the latch already
+in its state, and rests while both nodes are high. Each output group drives its node through a PMOS cascode whose gate sits on VM, a
 capacitive mid-rail about a third of the way from VSSH to VH, so that the outputs stay within
 their rating when a falling ramp of VSSH leaves the mirror's gate nodes above VH. Weak PMOS gated
 by VM return those nodes to VH after the ramp.
@@ -661,8 +667,8 @@ following, for the reasons given:
 - The common-mode clamps are gated by a replica branch at unity gain instead of by the other
   side's mirror node, because cross-gated clamps regenerate and steer the whole common-mode
   current into one side.
-- The latch is driven push-pull, so both edges take the same path and the skew stays under
-  1.5 ns.
+- The latch is driven push-pull, and the buffer takes each output edge from the latch node that
+  the mirror pulls up, so both edges take the fast path and the skew stays well under 1.5 ns.
 - A replica pulse follows every pulse, so the clamps restore both mirror nodes after a falling
   ramp of VSSH.
 - A sequencer resets the latch on enable and refreshes it every 64 clocks, because the symmetric

@@ -19,8 +19,18 @@ The first hold test drove equal currents into both mirror diodes, as a common-mo
 the latch never moved even at 60 uA a diode. Because the pull-down mirror gain equals the PMOS
 output ratio k, the pull-up and pull-down that one side receives cancel as soon as a latch node
 leaves its rail. The threat to the held state is the difference between the two D currents, so
-hold is now judged with current into one diode only: 8.0 uA a diode (48 uA at the latch node)
-still holds at ss, 125 C, against the 30 uA needed.
+hold is judged with current into one diode only.
+
+The latch bench does that. It holds every sink gate low through 500 ohm and draws a current out of
+DS with the latch reset, or out of DR with the latch set, for 50 ns. A bisection of nine steps from
+200 uA finds the largest current after which the latch keeps its state and OUT stays within 10% of
+VH of its rail, and the smallest that flips it, and the worse side is reported. With the first
+latch inverters (NMOS w=0.42 l=2, PMOS w=0.42 l=1) it held only 3.1 uA at ss, 125 C against the
+10 uA that twice the common-mode remainder at 2 V/ns asks for, and 8.6 uA flipped it at ff, -40 C.
+The inverters are now NMOS w=0.84 l=0.5 and PMOS w=0.84 l=0.6. On the extracted core the latch
+holds 12.5 uA at ss, 125 C and 17.2 uA at ff, 125 C, and 31.3 uA flips it at ff, -40 C against the
+38 uA limit. The stronger latch slows the flip: the core delay at ss, -40 C went from 1.15 to
+1.58 ns against its 1.8 ns budget.
 
 Reference kick in the sink
 --------------------------
@@ -159,6 +169,21 @@ left the cells of the core. The pulse and Wilson benches, which instantiate the 
 carry each net's total from the extraction in their own decks. The extracted loads are well
 above the first estimates (sink node m 67 fF against 3 fF, s 35 fF, VB 119 fF, VM 194 fF).
 
+The buffer is drawn in two bands, its NMOS in the latch p-well above the node capacitors and its
+PMOS in the n-well at VH above the rings, with the sense inverters of Q and QB as mirror images on
+the latch node risers (29.9 and 30.0 fF of wiring on Q and QB). The wells grew to 5084 um2 of
+deep n-well and 1229 um2 of p-well, and the benches' well junctions with them. The replica sink
+now sits on the axis. A via3 pad 0.6 um tall on a 0.5 um metal3 bar left a notch against the VH
+riser (met3.2), and the bar was made 0.6 um tall.
+
+On the extracted core every front-end stage roughly doubled its delay, because the risers that
+cross the rings between the two bands (about 17 um each) carry about as much capacitance as the
+gates they drive (q_n: 6.7 fF of wiring against 6 fF of gates). The buffer takes 1.0 to 1.1 ns
+from the latch node pulled up to OUT rising and 1.2 to 1.26 ns falling, against 0.66 and 0.78 ns
+on the schematic. Together with the stronger latch, the whole circuit misses the front end's
+3.0 ns goal at ss_cold, 125 C (the figures are in the datasheet). Doubling the front end's devices
+would gain about a quarter of each stage's delay, and was not tried.
+
 Stress of the drawn core
 ------------------------
 
@@ -226,15 +251,33 @@ gate and PMOS drain-source voltages at ff_hot from 5.556 to 5.542 V and from 5.5
 because the cascodes and the deep n-well under the lanes had since taken over their work. They
 were removed from the mirror and from the layout.
 
+Window chains of the edge detectors
+-----------------------------------
+
+The first CI run of the drawn front end (a clean clone of commit 1215234) read 6.115 V from gate
+to source and 5.774 V from drain to source at ff_hot, and 5.533 V at tt, against 5.556 V and
+5.528 V before. Both are on the middle node of the set window chain, three w=0.42 l=1 inverters
+in a row at fan-out 1. Each node is small and driven slowly, so the Miller charge of the next
+stage's input kicks it 0.3 to 0.6 V past the rails at every edge, the same mechanism as in the
+pulse generator at a larger scale. Loading each window node to a fan-out of about four, or a
+chain of short-channel inverters with a capacitor, should bring it back under the latch node's
+figure. This was not done, and the stress rows carry the new figures.
+
 Slew benches under mismatch
 ---------------------------
 
 Once the probes of schematic device names left the slew benches, so that they run on the
 extracted core, the benches wrote only IN, OUT and VSSH. The 30 mismatch samples then printed
 identical counts of zero, and the sign-off stopped the slew_mismatch row as showing no effect of
-mismatch. The benches now also write Q and QB, and print the least difference between the latch
-node held high and the one held low while IN is held (4.90 to 4.95 V over the 30 samples at tt
-in the CI run of commit 67d278b).
+mismatch. The benches then wrote Q and QB and printed the least difference between the latch
+node held high and the one held low while IN is held, but that moved only from 4.930 to 4.945 V
+over the 30 samples, too little to show a design near its edge. They now write VH, DS and DR and
+print the peak drive of the diode that pulls the latch towards the other state (VH less DR while
+IN holds it set, VH less DS while it holds it reset). The diode runs below threshold there, so
+its 0.64 to 0.70 V over 30 seeds at tt on the schematic stand for one to two decades of diode
+current. The benches also count every excursion of OUT more than 10% of VH off its rail in a
+held interval, at every simulated point, because an edge detector of the buffer could fire on a
+latch node that bumps without flipping.
 
 Pulse generator stress
 ----------------------
@@ -271,6 +314,24 @@ ordinary static gates while their inputs switch, and no node floats or couples f
 more. A chain of inverters at fan-out 4 in the same models, run outside the project's benches,
 overshot VDDL by 58 to 86 mV at ss_cold, so the 50 mV criterion is not met by plain logic at these
 edge rates without loading every fast node. The stress_thin_oxide row stays open with its figure.
+
+The stress bench first read the thin-oxide figure about 15% low, because its 100 ps step missed
+the peaks of spikes about 50 ps wide. It now puts breakpoints every 10 ps from just before each IN
+edge until the replica pulse has ended, and for 0.5 ns after each corner of the VSSH ramps. On
+the first edge a 0.5 ps step reads 184.5 mV, the breakpoints 170.9 mV and a 5 ps step 157.8 mV,
+because every breakpoint restarts ngspice at first order. The bench now takes about 5 minutes a
+corner in place of 30 s.
+
+A fourth round replaced 17 of the 19 keepers with followers gated by the complement of the input
+below them, so that a kept NMOS-stack node rests a threshold below VDDL and a PMOS-stack node a
+threshold above VSS, and cut the drivers of the lag pairs to a third and the bottom-plate drivers
+to half. The worst pair on the schematic fell from 179.6 to 159.6 mV at ss_cold, 157.6 to
+128.5 mV at tt and 144.3 to 113.5 mV at ff_hot, for under 0.07 ns of delay. Longer channels on
+the lag inverters, tried first, injected more charge and took the lag nodes 250 to 305 mV below
+VSS. What remains is the Miller kick of ordinary static gates (36 nodes at ss_cold). At VDDL
+1.62 V and -40 C the two thresholds add up to nearly VDDL, so a node driven at fan-out 1 to 2
+floats for most of its input's swing and takes Cgd/C of that swing, 0.1 to 0.16 V. Slowing one
+stage moves the kick to the next. The row stays out of reach with its figure.
 
 Time step at coincident edges
 -----------------------------

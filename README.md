@@ -7,8 +7,8 @@ pulse-triggered SR latch: each edge of IN becomes a short current pulse from an 
 current mirror, a floating PMOS mirror carries the pulse into the floating domain, and the pulse
 sets or resets a symmetric latch. A replica branch and unity-gain clamps keep the latch still while
 the switch node slews, and a small sequencer resets the latch on enable and refreshes it every 64
-clocks. The core, from the sinks to the latch, is drawn by one Magic script
-([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its extraction. The datasheet is
+clocks. The core, the whole floating domain from the sinks to the buffer, is drawn by one Magic
+script ([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its extraction. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst), and the design notes and review are in [doc/](doc).
 
 ```
@@ -108,7 +108,9 @@ the results):
 
     make crossings
 
-Run the whole circuit at typical and print its figures:
+Run the whole circuit at typical (the delay, static, energy and function benches at tt, 27 C and
+VSSH 0 V) and print its main figures as a table. It took 6 minutes 16 seconds with a CI run on
+the same eight cores, most of it the function bench:
 
     make sim
 
@@ -131,6 +133,11 @@ Run the tests (the sequencer netlist and the layout are built from source, the m
 is tested, both sign-off configurations run, and the pending list is printed):
 
     make check
+
+`.ci/run` runs `make check` after checking for the tools. It installs NumPy and pytest into a
+virtual environment under build/venv (with the system's site packages visible), because a
+distribution's own Python refuses pip installs into its system site, and puts that environment
+first on PATH. It installs python3-venv with apt where the venv module is missing.
 
 ## Benches
 
