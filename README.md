@@ -33,56 +33,59 @@ script ([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its ext
 
 ## Results
 
-Figures from `signoff run signoff/hsls_core.toml` and `signoff run signoff/hsls.toml` on commit
-6d706fa (the CI run of 2026-12-23 on 8 cores), at the corners tt, ss_cold and ff_hot, with the
-delay rows at -40 C and 125 C and at VSSH of 0 and 5 V.
+Figures from `.ci/run` on a clean clone of commit 1215234 with the system's Python first on PATH
+(2026-12-23, 8 cores, while a `make sim` ran beside it), at the corners tt, ss_cold and ff_hot,
+with the delay rows at -40 C and 125 C and at VSSH of 0 and 5 V. That run ended in SIGNOFF PASS
+for hsls_core and SIGNOFF FAIL for hsls, because of two faults of the run itself that the next
+commit mends: the out-of-reach records were given as text where the sign-off reads files, and
+with /usr/bin first on PATH the sequencer's reset test compiled with the distribution's older
+Icarus (sequencer_reset not measured). No full CI run was made after those fixes.
 
-The whole-circuit benches simulate hsls_core (the sinks, the VB divider, hsls_vmid, the mirror and
-the latch) from its extracted layout, with the pulse generator, the buffer and the sequencer from
-their schematic netlists. The sign-off labels every such row "on the schematic", because part of
-the circuit is a schematic; the table gives what each row ran on. The pulse and Wilson benches
-instantiate the sinks and the mirror directly and run on their schematics, with the extracted
-wire loads in their own decks. The device stress rows are the project's own, against the ratings
-of the kit's devices, and the core delay row is the core's own, against its delay budget of
-1.8 ns.
+The whole-circuit benches simulate hsls_core, the whole floating domain from the sinks to the
+buffer, from its extracted layout, with the pulse generator and the sequencer from their
+schematic netlists. The sign-off labels every such row "on the schematic", because part of the
+circuit is a schematic; the table gives what each row ran on. The pulse and Wilson benches run on
+the schematics of the sinks and the mirror. The device stress, latch and goal rows are the
+project's own.
 
 | Row | Limit | Worst | Where | Run on | Status |
 |---|---|---|---|---|---|
-| Delay, rising, 1 pF | at most 6 ns | 2.611 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
-| Delay, falling, 1 pF | at most 6 ns | 3.664 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
+| Delay, rising, 1 pF | at most 6 ns | 3.465 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
+| Delay, falling, 1 pF | at most 6 ns | 3.662 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
 | Missed or extra edges, 20 MHz | 0 | 0 | every corner | extracted | met |
-| Skew | at most 1.5 ns | 1.054 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
-| Core delay, gate to latch node, 500 ohm source | at most 1.8 ns | 1.106 ns | ss, -40 C, VSSH 0 V | extracted, core alone | met |
-| Latch upsets at 1 V/ns | 0 | 0 | every corner | extracted | met |
-| Latch upsets at 1 V/ns, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
-| Settled pulse current, lowest | at least 0.7 | 0.9651 | ss_cold, VSSH 5 V | schematic | met |
-| Settled pulse current, highest | at most 1.3 | 1.09 | ff_hot, VSSH 0 V | schematic | met |
-| Energy from VH less load charge | at most 60 uW/MHz | 39.05 uW/MHz | tt | extracted | met |
-| Static VH current, IN low | at most 1 uA | 0.2368 uA | ff_hot, VSSH 5 V | extracted | met |
-| Static VH current, IN high | at most 1 uA | 0.2167 uA | ff_hot, VSSH 5 V | extracted | met |
-| Start-up errors, 10 ns ramp | 0 | 0 | every corner | extracted | met |
-| Start-up errors, 10 ns ramp, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
-| Start-up errors, 10 us ramp | 0 | 0 | every corner | extracted | met |
-| Start-up errors, 10 us ramp, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
-| Function errors, whole circuit, typical | 0 | 0 | tt | extracted | met |
+| Skew | at most 1.5 ns | 0.279 ns | ff_hot, 125 C, VSSH 5 V | extracted | met |
+| Core delay, gate to latch node | at most 1.8 ns | 1.58 ns | ss, -40 C, VSSH 0 V | extracted, core alone | met |
+| Buffer delay, latch node pulled up to OUT | at most 1.5 ns | 1.26 ns | ss, VSSH 0 V | extracted, core alone | met |
+| Latch upsets and OUT excursions at 1 V/ns | 0 | 0 | every corner | extracted | met |
+| The same, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
+| Settled pulse current, lowest | at least 0.7 | 0.9617 | ss_cold, VSSH 5 V | schematic | met |
+| Settled pulse current, highest | at most 1.3 | 1.086 | ff_hot, VSSH 0 V | schematic | met |
+| Energy from VH less load charge | at most 60 uW/MHz | 47.04 uW/MHz | tt | extracted | met |
+| Static VH current, IN low | at most 1 uA | 0.181 uA | ff_hot, VSSH 5 V | extracted | met |
+| Static VH current, IN high | at most 1 uA | 0.220 uA | ff_hot, VSSH 5 V | extracted | met |
+| Start-up errors, 10 ns and 10 us ramps, 30 seeds | 0 | 0 | every corner and sample | extracted | met |
 | Function errors, whole circuit | 0 | 0 | every corner | extracted | met |
 | Wilson loop phase margin | at least 45 deg | 84.3 deg | ss_cold | schematic | met |
-| g5v0d10v5 gate to source, drain or body | at most 5.5 V | 5.556 V | ff_hot | extracted | open, listed in signoff/pending |
-| Drain-extended NMOS drain to source | at most 10.5 V | 6.725 V | ff_hot | extracted | met |
-| g5v0d10v5 PMOS drain to source | at most 5.5 V | 5.528 V | ff_hot | extracted | open, listed in signoff/pending |
-| Thin-oxide pairs above VDDL | at most 50 mV | 152.7 mV | ss_cold | extracted | open, listed in signoff/pending |
-| MIM capacitor voltage | at most 5 V | 4.215 V | ff_hot | extracted | met |
-| Delay, rising, stretch | at most 4 ns | 2.611 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
-| Delay, falling, stretch | at most 4 ns | 3.664 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
+| Latch hold, one diode | at least 10 uA | 12.5 uA | ss_cold, 125 C | extracted | met |
+| Latch flip, one diode | at most 38 uA | 31.25 uA | ff_hot, -40 C | extracted | met |
+| g5v0d10v5 gate to source, drain or body | at most 5.5 V | 6.115 V | ff_hot | extracted | out of reach, in signoff/pending |
+| Drain-extended NMOS drain to source | at most 10.5 V | 6.757 V | ff_hot | extracted | met |
+| g5v0d10v5 PMOS drain to source | at most 5.5 V | 5.774 V | ff_hot | extracted | out of reach, in signoff/pending |
+| Thin-oxide pairs above VDDL | at most 50 mV | 159.6 mV | ss_cold | extracted | out of reach, in signoff/pending |
+| MIM capacitor voltage | at most 5 V | 3.77 V | ff_hot | extracted | met |
+| Delay, rising and falling, stretch | at most 4 ns | 3.662 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
 | Latch upsets at 2 V/ns, stretch | 0 | 0 | every corner | extracted | met, printed |
-| Model delay error against the whole circuit | at most 10% | 2.285% | ss_cold, VSSH 5 V | model against extracted | met |
+| Goal: delay, rising | at most 3.0 ns | 3.465 ns | ss_cold, 125 C, VSSH 0 V | extracted | missed, printed |
+| Goal: delay, falling | at most 3.0 ns | 3.662 ns | ss_cold, 125 C, VSSH 0 V | extracted | missed, printed |
+| Goal: skew | at most 0.3 ns | 0.197 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
+| Model delay error against the whole circuit | at most 10% | 2.399% | ss_cold | model against extracted | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | RTL | met |
-| Sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL and netlist | met |
-| Sequencer routing violations | 0 | 0 | OpenROAD | routed | met |
-| Sequencer setup slack, slow corner | at least 0 ns | 4.35 ns | ss, 100 C, 1.60 V, 100 MHz | routed | met |
-| Sequencer hold slack, slow corner | at least 0 ns | 0.6274 ns | ss, 100 C, 1.60 V | routed | met |
-| Sequencer setup slack, fast corner | at least 0 ns | 4.7225 ns | ff, -40 C, 1.95 V, 100 MHz | routed | met |
-| Sequencer hold slack, fast corner | at least 0 ns | 0.1559 ns | ff, -40 C, 1.95 V | routed | met |
+| Sequencer routing violations, slack | 0, at least 0 ns | 0, hold 0.156 ns fast | OpenROAD | routed | met |
+
+The stress rows are out of reach: VH at the top of its range, 5.5 V above VSSH, equals the rating
+of the g5v0d10v5 devices, so any stage that swings the whole floating supply overshoots it. The
+figures also grew with the edge-triggered front end, whose window chains overshoot their rails by
+0.3 to 0.6 V (design notes, Window chains of the edge detectors), which is not yet mended.
 
 The orders of power-up that the datasheet rules out are printed as the project's own stretch rows.
 With EN high through the VH ramp and CLK running, OUT was low with IN low at the end of every run,
