@@ -165,6 +165,16 @@ with CLK stopped.
 Performance
 -----------
 
+The buffer now takes each output edge from the latch node that is pulled up, the buffer is drawn
+with the core and the latch inverters are stronger. The clean-clone run of commit 1215234 gave, on
+the extracted core, at most 3.46 ns rising and 3.66 ns falling (ss_cold, 125 C, VSSH 0 V), skew
+at most 0.28 ns, energy 47.0 uW/MHz at tt, static current at most 0.22 uA at ff_hot, a latch that
+holds 12.5 uA out of one diode at ss, 125 C and flips at 31.3 uA at ff, -40 C, no upset or OUT
+excursion at 1 and 2 V/ns and in 30 seeds, and a model error of at most 2.4%. The project's goals
+of 3.0 ns on both edges at ss_cold, 125 C are missed, and the skew goal of 0.3 ns is met. The
+tables of this section, of the delay curves and of the delay model are those of the earlier
+design and were not remade.
+
 The figures below are from the CI run of commit 6d706fa on 2026-12-23, at the corners tt (1.80 V,
 27 C, VH 5.0 V), ss_cold (1.62 V, -40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay
 rows run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V.
@@ -565,7 +575,13 @@ commit 6d706fa.
      - 4.215
      - V
 
-At VH of 5.5 V above VSSH, the top of its range, every device across the whole floating supply
+The top of VH's range, 5.5 V above VSSH, equals the 5.5 V rating of the g5v0d10v5 devices. Every
+device across the whole floating supply then sits at its rating at rest, and any overshoot exceeds
+it, so the gate and PMOS drain rows cannot be met by a latch and buffer that swing the whole
+floating supply. The clean-clone run of commit 1215234 read 6.115 V (gate) and 5.774 V (PMOS
+drain) at ff_hot, on the window chains of the buffer's edge detectors, and 159.6 mV above VDDL on
+the thin-oxide pairs at ss_cold with breakpoints around every edge. The table is that of the
+earlier design. At VH of 5.5 V above VSSH every device across the whole floating supply
 sits at its 5.5 V rating at rest, so any overshoot exceeds it. At ff_hot the latch node held high
 rises 56 mV above VH at the end of a falling ramp, and the buffer's nodes overshoot their rails by
 about 6 to 37 mV at their edges. The thin-oxide figure is the gate-drain overshoot of
@@ -579,9 +595,11 @@ conduct. That current is the emitter current of the deep n-well's parasitic PNP,
 Layout
 ------
 
-hsls_core (the sinks, the VB divider, hsls_vmid, the mirror and the latch) is drawn by
-layout/hsls_core.tcl from the kit's device generators (``make layout``), and measures 156 by
-162 um.
+hsls_core (the sinks, the VB divider, hsls_vmid, the mirror, the latch and the buffer) is drawn
+by layout/hsls_core.tcl from the kit's device generators (``make layout``), and measures 156 by
+180 um (28091 um2). The buffer sits in the floating deep n-well, its NMOS in the latch p-well and
+its PMOS above the rings, with OUT on metal 4 at the right edge of the well, and the replica sink
+sits on the axis.
 
 .. image:: hsls_core_layout.png
    :width: 480

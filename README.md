@@ -144,10 +144,13 @@ first on PATH. It installs python3-venv with apt where the venv module is missin
 
 ## Benches
 
-Each bench's time in the same CI run: the number of runs, the sum of their wall times while up to
-eight ran side by side, and the longest single run. The whole of `.ci/run` took 21 minutes 8
-seconds, of which the sign-off of the whole circuit took 11 minutes 30 seconds for the
-specification and 9 minutes 24 seconds for the three planted faults.
+The clean-clone run of commit 1215234 took 34 minutes 15 seconds in all, over the 30-minute aim:
+22 minutes 4 seconds for the whole circuit's specification and 11 minutes 29 seconds for its
+three planted faults, with a `make sim` of 6 minutes running beside it on the same cores. The
+stress bench now puts breakpoints every 10 ps around each edge and takes about 5 minutes a corner
+in place of 30 s, and the latch bench adds four runs. The table below is the earlier run of
+commit 6d706fa and was not remade: each bench's number of runs, the sum of their wall times while
+up to eight ran side by side, and the longest single run.
 
 | Bench | Runs | Sum of runs (s) | Longest run (s) |
 |---|---|---|---|
