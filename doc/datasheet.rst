@@ -581,8 +581,7 @@ it, so the gate and PMOS drain rows cannot be met by a latch and buffer that swi
 floating supply. The clean-clone run of commit 1215234 read 6.115 V (gate) and 5.774 V (PMOS
 drain) at ff_hot, on the window chains of the buffer's edge detectors, and 159.6 mV above VDDL on
 the thin-oxide pairs at ss_cold with breakpoints around every edge. The table is that of the
-earlier design. At VH of 5.5 V above VSSH every device across the whole floating supply
-sits at its 5.5 V rating at rest, so any overshoot exceeds it. At ff_hot the latch node held high
+earlier design. At ff_hot the latch node held high
 rises 56 mV above VH at the end of a falling ramp, and the buffer's nodes overshoot their rails by
 about 6 to 37 mV at their edges. The thin-oxide figure is the gate-drain overshoot of
 ordinary static gates of the pulse generator at their edge rates. These three rows stay open.
@@ -668,6 +667,44 @@ crossing, and every row met its limit except the open stress rows.
 The pulse, Wilson and delay figures were printed by ``signoff sim benches/crossings.toml pulse
 wilson --corner ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low --samples 0`` and the same command
 for delay, and the stress figures by the same command for stress at ss_hot and ff_cold.
+
+With the edge-triggered buffer and the mirror without its compensation capacitors, the slew
+benches were run once more outside CI on the extracted core, on commit 5898b55 with the pulse
+generator of commit 1215234 not yet in: slew and slew2 at tt, ss_cold and ff_hot, slew at ss_hot
+(``signoff sim benches/crossings.toml slew --corner ss_hot --samples 0``), and slew at tt with
+the ramps at 5 and 10 V/ns and the IN edges 0.3 ns before the ramps and 0.2 ns inside them
+(``--at rate=5,10 --at inside=-0.3n,0.2n``). Every run counted 0 upsets and 0 excursions of OUT
+in a held interval, and OUT followed every edge inside a ramp. The peak drive of the diode that
+threatens the held state was 0.60 V at ss_hot, 0.60 to 0.74 V at 1 V/ns, 0.70 to 0.81 V at
+2 V/ns and 0.98 and 1.12 V at 5 and 10 V/ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Upsets and OUT excursions
+     - Edges in ramps missed
+     - Diode drive (V)
+   * - slew, tt, ss_cold, ff_hot
+     - 0
+     - 0 of 4
+     - 0.714, 0.736, 0.603
+   * - slew2, tt, ss_cold, ff_hot
+     - 0
+     - 0 of 4
+     - 0.803, 0.810, 0.697
+   * - slew, ss_hot (ss, 1.62 V, 125 C, RC high, VH 4.5 V)
+     - 0
+     - 0 of 4
+     - 0.598
+   * - slew, tt, 5 and 10 V/ns, edges 0.3 ns before the ramps
+     - 0
+     - none inside
+     - 0.981, 1.116
+   * - slew, tt, 5 and 10 V/ns, edges 0.2 ns inside the ramps
+     - 0
+     - 0 of 4
+     - 0.981, 1.116
 
 Changes from the original design
 --------------------------------
