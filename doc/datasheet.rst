@@ -669,8 +669,8 @@ wilson --corner ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low --samples 0`` and
 for delay, and the stress figures by the same command for stress at ss_hot and ff_cold.
 
 With the edge-triggered buffer and the mirror without its compensation capacitors, the slew
-benches were run once more outside CI on the extracted core, on commit 5898b55 with the pulse
-generator of commit 1215234 not yet in: slew and slew2 at tt, ss_cold and ff_hot, slew at ss_hot
+benches were run once more outside CI on the extracted core, on commit c0a1e25 with an unfinished
+state of the pulse generator's later changes in the work tree: slew and slew2 at tt, ss_cold and ff_hot, slew at ss_hot
 (``signoff sim benches/crossings.toml slew --corner ss_hot --samples 0``), and slew at tt with
 the ramps at 5 and 10 V/ns and the IN edges 0.3 ns before the ramps and 0.2 ns inside them
 (``--at rate=5,10 --at inside=-0.3n,0.2n``). Every run counted 0 upsets and 0 excursions of OUT
