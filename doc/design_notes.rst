@@ -261,7 +261,9 @@ in a row at fan-out 1. Each node is small and driven slowly, so the Miller charg
 stage's input kicks it 0.3 to 0.6 V past the rails at every edge, the same mechanism as in the
 pulse generator at a larger scale. Loading each window node to a fan-out of about four, or a
 chain of short-channel inverters with a capacitor, should bring it back under the latch node's
-figure. This was not done, and the stress rows carry the new figures.
+figure. This was not done, and the stress rows carry the new figures. Window inverters at
+l=0.5, tried in a copy of the project, passed DRC, LVS and the core's rows, but the stress was not
+measured before the end of the work.
 
 Slew benches under mismatch
 ---------------------------
