@@ -3,8 +3,8 @@
 
 Each bench writes its waveforms with ngspice's wrdata (one time column, a header of vector
 names) into its run folder. Every figure is taken from those waveforms: input edges from IN,
-ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH, and the slew
-benches' diode drive from VH and the two mirror diode nodes. The latch bench writes one row for
+ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH (from Q against QB
+in the short-pulse bench), and the slew benches' diode drive from VH and the two mirror diode nodes. The latch bench writes one row for
 each step of its search instead.
 """
 import math
@@ -20,6 +20,12 @@ SETTLE = 10e-9
 RAMP_RATE = 0.1e9
 # OUT is off its rail beyond this fraction of VH
 RAIL_BAND = 0.1
+# two opposite edges closer than this make a pulse, farther apart a change of state
+PULSE_MAX = 10e-9
+# a latch pulse this close to an OUT pulse, before or after, made it
+PULSE_NEAR = 3e-9
+# IN pulses of 1.5 ns and longer, less the skew of the input driver's edges
+LONG_PULSE = 1.4e-9
 
 
 class MeasureError(Exception):
@@ -349,6 +355,73 @@ def latch_figures(table, vh):
     return figures
 
 
+def pulses(edges):
+    """Split edges into pulses (an edge and its return within PULSE_MAX) and lasting changes,
+    each as (begin, end, sense) with end equal to begin for a change."""
+    found, index = [], 0
+    while index < len(edges):
+        moment, sense = edges[index]
+        if index + 1 < len(edges) and edges[index + 1][0] - moment <= PULSE_MAX:
+            found.append((moment, edges[index + 1][0], sense))
+            index += 2
+        else:
+            found.append((moment, moment, sense))
+            index += 1
+    return found
+
+
+def near(first, second):
+    """Whether two pulses of the same sense overlap or lie within PULSE_NEAR of each other."""
+    return (first[2] == second[2] and first[0] <= second[1] + PULSE_NEAR
+            and second[0] <= first[1] + PULSE_NEAR and (first[0] == first[1]) == (second[0] == second[1]))
+
+
+def pulse_figures(table, vdd, vh):
+    """OUT pulses and changes that no latch pulse or change made, and the worst width error of
+    OUT against IN over the long IN pulses, judged from SETTLE after the first IN edge.
+
+    The latch is set while Q is above QB, and OUT is high above half of VH over VSSH. A long IN
+    pulse that OUT does not follow counts as missing, with its whole width as the error."""
+    times = table["time"]
+    out = [value - ground for value, ground in zip(table["out"], table["vssh"])]
+    latch = [set_side - reset_side for set_side, reset_side in zip(table["q"], table["qb"])]
+    in_edges = crossings(times, table["in"], vdd / 2, 0.1 * vdd)
+    if not in_edges:
+        raise MeasureError("IN has no edge in the record")
+    start = in_edges[0][0] + SETTLE
+    in_pulses = [pulse for pulse in pulses([edge for edge in in_edges if edge[0] >= start])
+                 if pulse[1] > pulse[0]]
+    out_pulses = pulses([edge for edge in crossings(times, out, vh / 2, 0.1 * vh) if edge[0] >= start])
+    latch_pulses = pulses([edge for edge in crossings(times, latch, 0.0, 0.1 * vh) if edge[0] >= start])
+
+    unmade = sum(not any(near(pulse, made) for made in latch_pulses) for pulse in out_pulses)
+
+    long_pulses = [pulse for pulse in in_pulses if pulse[1] - pulse[0] >= LONG_PULSE]
+    if not long_pulses:
+        raise MeasureError(f"IN has no pulse of {LONG_PULSE * 1e9:g} ns or longer")
+    errors, missing = [], 0
+    for begin, end, sense in long_pulses:
+        follows = [pulse for pulse in out_pulses if pulse[2] == sense and pulse[1] > pulse[0]
+                   and begin <= pulse[0] <= end + DELAY_LIMIT]
+        if follows:
+            errors.append(abs((follows[0][1] - follows[0][0]) - (end - begin)))
+        else:
+            missing += 1
+            errors.append(end - begin)
+
+    for begin, end, sense in in_pulses:
+        window = (begin, end + DELAY_LIMIT)
+        widths = {}
+        for name, found in (("out", out_pulses), ("latch", latch_pulses)):
+            matched = [pulse for pulse in found if pulse[2] == sense and window[0] <= pulse[0] <= window[1]]
+            widths[name] = f"{(matched[0][1] - matched[0][0]) * 1e9:.2f} ns" if matched else "none"
+        print(f"IN {'high' if sense > 0 else 'low'} {(end - begin) * 1e9:.2f} ns at {begin * 1e9:.1f} ns: "
+              f"OUT pulse {widths['out']}, latch pulse {widths['latch']}", file=sys.stderr)
+
+    return {"unmade": unmade, "width_error_ns": max(errors) * 1e9, "missing": missing,
+            "in_pulses": len(in_pulses)}
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None:
@@ -362,7 +435,8 @@ def environment_number(name):
 def main(argv):
     kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "vh", "ds", "dr"],
              "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"],
-             "latch": ["current", "before", "after", "out_low", "out_high", "drive"]}
+             "latch": ["current", "before", "after", "out_low", "out_high", "drive"],
+             "pulses": ["in", "out", "vssh", "q", "qb"]}
     if len(argv) < 2 or argv[1] not in kinds:
         print(f"usage: hsls_measure.py {'|'.join(kinds)} [START_NS]", file=sys.stderr)
         return 2
@@ -383,6 +457,8 @@ def main(argv):
             figures = function_errors(table, vdd, vh, start)
         elif kind == "latch":
             figures = latch_figures(table, vh)
+        elif kind == "pulses":
+            figures = pulse_figures(table, vdd, vh)
         else:
             figures = startup_errors(table, vdd, vh)
     except (MeasureError, ValueError) as error:

@@ -353,3 +353,107 @@ def test_command_fails_on_missing_and_garbled_input(tmp_path):
     (tmp_path / "delay.txt").write_text("time in out vssh\n0 0 0\n")
     done = subprocess.run([sys.executable, str(script), "delay"], env=env, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def trace(times, in_edges, out_edges, latch_edges, vssh=0.0, start_high=False):
+    """IN, OUT and the latch from their edges, all starting at the level that start_high gives."""
+    out = square(times, out_edges, VH, start_high=start_high)
+    q = square(times, latch_edges, VH, start_high=start_high)
+    return {"time": times, "in": square(times, in_edges, VDD, start_high=start_high),
+            "out": [value + vssh for value in out], "vssh": [vssh] * len(times),
+            "q": [value + vssh for value in q], "qb": [VH - value + vssh for value in q]}
+
+
+def bump(values, times, begin, end, height):
+    """values moved by height between begin and end."""
+    return [value + height if begin <= moment <= end else value for moment, value in zip(times, values)]
+
+
+@pytest.mark.parametrize("vssh", [0.0, 5.0])
+def test_pulses_known_answer(vssh):
+    times = steps(80e-9)
+    # IN falls at 5 ns, a 2 ns pulse at 20 ns that the latch follows into a 2.3 ns OUT pulse, then a
+    # 0.5 ns pulse at 45 ns after which Q and QB approach without crossing and OUT pulses anyway
+    record = trace(times, [5e-9, 20e-9, 22e-9, 45e-9, 45.5e-9], [6e-9, 22e-9, 24.3e-9, 47e-9, 48.5e-9],
+                   [6e-9, 21e-9, 23.1e-9], vssh=vssh, start_high=True)
+    record["q"] = bump(record["q"], times, 45.6e-9, 46.4e-9, 2.5)
+    record["qb"] = bump(record["qb"], times, 45.6e-9, 46.4e-9, -2.2)
+    figures = measure.pulse_figures(record, VDD, VH)
+    assert figures["unmade"] == 1
+    assert figures["width_error_ns"] == pytest.approx(0.3, abs=0.02)
+    assert (figures["missing"], figures["in_pulses"]) == (0, 2)
+
+
+def test_pulses_low_pulse_from_high():
+    times = steps(60e-9)
+    # IN rises at 5 ns, then a 2.5 ns low pulse that gives a 2.1 ns low OUT pulse
+    record = trace(times, [5e-9, 20e-9, 22.5e-9], [7e-9, 22e-9, 24.1e-9], [6e-9, 21e-9, 23e-9])
+    figures = measure.pulse_figures(record, VDD, VH)
+    assert figures["unmade"] == 0
+    assert figures["width_error_ns"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-9, 0.6e-9), (0.6e-9, 0.2e-9)])
+def test_pulses_take_the_worst_width_in_either_order(first, second):
+    times = steps(80e-9)
+    outs = [6e-9, 22e-9, 24e-9 + first, 47e-9, 49e-9 - second]
+    record = trace(times, [5e-9, 20e-9, 22e-9, 45e-9, 47e-9], outs,
+                   [6e-9, 21e-9, 23e-9, 46e-9, 48e-9], start_high=True)
+    figures = measure.pulse_figures(record, VDD, VH)
+    assert figures["width_error_ns"] == pytest.approx(0.6, abs=0.02)
+    assert figures["unmade"] == 0
+
+
+def test_pulses_missing_output_fails_the_width():
+    times = steps(80e-9)
+    # OUT never follows the 2 ns pulse, and the latch pulse without an OUT pulse counts as nothing
+    record = trace(times, [5e-9, 20e-9, 22e-9], [6e-9], [6e-9, 21e-9, 23e-9], start_high=True)
+    figures = measure.pulse_figures(record, VDD, VH)
+    assert figures["missing"] == 1
+    assert figures["width_error_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["unmade"] == 0
+
+
+def test_pulses_count_a_change_the_latch_did_not_make():
+    times = steps(80e-9)
+    ins = [5e-9, 20e-9, 22e-9, 45e-9]
+    # the rise at 45 ns flips the latch and OUT follows
+    made = trace(times, ins, [6e-9, 22e-9, 24e-9, 47e-9], [6e-9, 21e-9, 23e-9, 46e-9], start_high=True)
+    assert measure.pulse_figures(made, VDD, VH)["unmade"] == 0
+    # OUT rises at 47 ns but the latch stays reset
+    unmade = trace(times, ins, [6e-9, 22e-9, 24e-9, 47e-9], [6e-9, 21e-9, 23e-9], start_high=True)
+    assert measure.pulse_figures(unmade, VDD, VH)["unmade"] == 1
+
+
+def test_pulses_need_a_long_pulse():
+    times = steps(60e-9)
+    record = trace(times, [5e-9, 20e-9, 21e-9], [6e-9, 22e-9, 23e-9], [6e-9, 21e-9, 22e-9], start_high=True)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(record, VDD, VH)
+
+
+def run_pulses(folder, text=None):
+    script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
+    if text is not None:
+        (folder / "pulses.txt").write_text(text)
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, str(script), "pulses"], env=env, capture_output=True, text=True)
+
+
+def test_pulses_command(tmp_path):
+    done = run_pulses(tmp_path, (CASES / "pulses_trace.txt").read_text())
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(figures["unmade"]) == 1
+    assert float(figures["width_error_ns"]) == pytest.approx(0.3, abs=0.02)
+
+
+def test_pulses_command_fails_on_missing_and_garbled_input(tmp_path):
+    assert run_pulses(tmp_path).returncode != 0
+    good = (CASES / "pulses_trace.txt").read_text().splitlines()
+    garbled = good[:200] + [good[200].replace("e-", "x-", 1)] + good[201:]
+    done = run_pulses(tmp_path, "\n".join(garbled) + "\n")
+    assert done.returncode != 0 and done.stdout == ""
+    no_qb = [" ".join(line.split()[:-1]) for line in good]
+    done = run_pulses(tmp_path, "\n".join(no_qb) + "\n")
+    assert done.returncode != 0 and "no column qb" in done.stderr
