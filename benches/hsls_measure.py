@@ -3,9 +3,9 @@
 
 Each bench writes its waveforms with ngspice's wrdata (one time column, a header of vector
 names) into its run folder. Every figure is taken from those waveforms: input edges from IN,
-ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH (from Q against QB
-in the short-pulse bench), and the slew benches' diode drive from VH and the two mirror diode nodes. The latch bench writes one row for
-each step of its search instead.
+ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH (from Q against
+QB in the short-pulse bench), and the slew benches' diode drive from VH and the two mirror diode
+nodes. The latch bench writes one row for each step of its search instead.
 """
 import math
 import os
@@ -380,8 +380,10 @@ def pulse_figures(table, vdd, vh):
     """OUT pulses and changes that no latch pulse or change made, and the worst width error of
     OUT against IN over the long IN pulses, judged from SETTLE after the first IN edge.
 
-    The latch is set while Q is above QB, and OUT is high above half of VH over VSSH. A long IN
-    pulse that OUT does not follow counts as missing, with its whole width as the error."""
+    The latch is set once Q passes QB by a tenth of VH, and reset once QB passes Q by as much, so
+    Q and QB that meet halfway in an overlap of set and reset pulses are no flip. OUT is high above
+    half of VH over VSSH. A long IN pulse that OUT does not follow counts as missing, with its
+    whole width as the error."""
     times = table["time"]
     out = [value - ground for value, ground in zip(table["out"], table["vssh"])]
     latch = [set_side - reset_side for set_side, reset_side in zip(table["q"], table["qb"])]
