@@ -457,3 +457,14 @@ def test_pulses_command_fails_on_missing_and_garbled_input(tmp_path):
     no_qb = [" ".join(line.split()[:-1]) for line in good]
     done = run_pulses(tmp_path, "\n".join(no_qb) + "\n")
     assert done.returncode != 0 and "no column qb" in done.stderr
+
+
+@pytest.mark.parametrize("split, unmade", [(0.3, 1), (1.0, 0)])
+def test_pulses_latch_band(split, unmade):
+    times = steps(80e-9)
+    # after the 0.5 ns pulse at 45 ns Q passes QB by split, against a band of a tenth of VH
+    record = trace(times, [5e-9, 20e-9, 22e-9, 45e-9, 45.5e-9], [6e-9, 22e-9, 24e-9, 47e-9, 48.5e-9],
+                   [6e-9, 21e-9, 23e-9], start_high=True)
+    record["q"] = bump(record["q"], times, 45.6e-9, 46.4e-9, (VH + split) / 2)
+    record["qb"] = bump(record["qb"], times, 45.6e-9, 46.4e-9, -(VH + split) / 2)
+    assert measure.pulse_figures(record, VDD, VH)["unmade"] == unmade
