@@ -4,8 +4,8 @@
 Each bench writes its waveforms with ngspice's wrdata (one time column, a header of vector
 names) into its run folder. Every figure is taken from those waveforms: input edges from IN,
 ramps from VSSH, strobes from RFS and INIT, the latch state from OUT less VSSH, and the slew
-benches' diode drive from VH and the two mirror diode nodes. The latch bench writes one row for
-each step of its search instead.
+benches' pulses from SETG and RSTG and diode drive from VH and the two mirror diode nodes. The
+latch bench writes one row for each step of its search instead.
 """
 import math
 import os
@@ -16,8 +16,10 @@ from pathlib import Path
 DELAY_LIMIT = 6e-9
 # time after an input edge before OUT must agree with IN
 SETTLE = 10e-9
-# a change of VSSH faster than this counts as a ramp
+# a change of VSSH faster than this, and by more than RAMP_SWING, counts as a ramp
 RAMP_RATE = 0.1e9
+# supply currents of the fastest edges move VSSH through its source resistance by millivolts
+RAMP_SWING = 1.0
 # OUT is off its rail beyond this fraction of VH
 RAIL_BAND = 0.1
 
@@ -157,19 +159,19 @@ def delay_figures(table, vdd, vh, start=0.0):
 
 
 def ramps(times, vssh):
-    """Intervals in which VSSH moves faster than RAMP_RATE."""
+    """Intervals in which VSSH moves faster than RAMP_RATE and by more than RAMP_SWING."""
     found, begin = [], None
     for index in range(1, len(times)):
         span = times[index] - times[index - 1]
         moving = span > 0 and abs(vssh[index] - vssh[index - 1]) / span > RAMP_RATE
         if moving and begin is None:
-            begin = times[index - 1]
+            begin = index - 1
         elif not moving and begin is not None:
-            found.append((begin, times[index - 1]))
+            found.append((begin, index - 1))
             begin = None
     if begin is not None:
-        found.append((begin, times[-1]))
-    return found
+        found.append((begin, len(times) - 1))
+    return [(times[first], times[last]) for first, last in found if abs(vssh[last] - vssh[first]) > RAMP_SWING]
 
 
 def held_windows(times, in_edges, initial, start):
@@ -234,23 +236,55 @@ def diode_drive(table, windows):
     return peak
 
 
+def pulses(times, gate, vdd):
+    """Intervals in which a pulse gate is above half of VDDL."""
+    spans, begin = [], None
+    for moment, sense in crossings(times, gate, vdd / 2, 0.1 * vdd):
+        if sense > 0:
+            begin = moment
+        elif begin is not None:
+            spans.append((begin, moment))
+            begin = None
+    if begin is not None:
+        spans.append((begin, times[-1]))
+    return spans
+
+
+def ramp_edges(times, in_edges, moving, set_pulses, reset_pulses):
+    """The end of the ramp that each input edge meets, and the edges whose own pulse is on while VSSH
+    moves.
+
+    An edge meets a ramp when its pulse (the first on SETG for a rising edge, on RSTG for a falling
+    one, before the next edge) overlaps the ramp, or when the edge itself lies inside the ramp. A fast
+    ramp is over before the pulse of an edge inside it starts, so such edges come before the ramp."""
+    ramp_end, pulsed = {}, set()
+    for index, (moment, sense) in enumerate(in_edges):
+        stop = in_edges[index + 1][0] if index + 1 < len(in_edges) else times[-1]
+        spans = set_pulses if sense > 0 else reset_pulses
+        pulse = next(((rise, fall) for rise, fall in spans if moment <= rise < stop), None)
+        for begin, end in moving:
+            if pulse and pulse[0] <= end and pulse[1] >= begin:
+                ramp_end[moment] = max(ramp_end.get(moment, end), end)
+                pulsed.add(moment)
+            elif begin <= moment <= end:
+                ramp_end[moment] = max(ramp_end.get(moment, end), end)
+    return ramp_end, pulsed
+
+
 def slew_figures(table, vdd, vh, start):
-    """Upsets while IN is held, input edges inside a ramp that OUT failed to follow, and the peak
-    drive of the mirror diode that threatens the held state.
+    """Upsets while IN is held, input edges at a ramp that OUT failed to follow, and the peak drive
+    of the mirror diode that threatens the held state.
 
     An upset is an excursion of OUT off its rail at any simulated point of a held interval. After
-    an edge inside a ramp, OUT is first judged SETTLE after the end of that ramp: OUT off its rail
+    an edge at a ramp, OUT is first judged SETTLE after the end of that ramp: OUT off its rail
     there is a miss of that edge, and every later excursion in the interval is an upset."""
     times, out, in_edges, _ = signals(table, vdd, vh)
     in_edges = [edge for edge in in_edges if edge[0] >= start]
     moving = ramps(times, table["vssh"])
     if not moving:
         raise MeasureError("VSSH has no ramp in the record")
-    ramp_end = {}
-    for moment, _ in in_edges:
-        for begin, end in moving:
-            if begin <= moment <= end:
-                ramp_end[moment] = end
+    ramp_end, pulsed = ramp_edges(times, in_edges, moving, pulses(times, table["setg"], vdd),
+                                  pulses(times, table["rstg"], vdd))
     initial = level_at(times, table["in"], start) > vdd / 2
     upsets = failed = 0
     judged = []
@@ -265,7 +299,7 @@ def slew_figures(table, vdd, vh, start):
             found = found[1:]
         upsets += len(found)
         judged.append((begin, end, level, opened))
-    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_misses": failed,
+    return {"upsets": upsets, "ramp_edges": len(ramp_end), "ramp_pulses": len(pulsed), "ramp_misses": failed,
             "diode_drive_v": diode_drive(table, judged)}
 
 
@@ -360,7 +394,7 @@ def environment_number(name):
 
 
 def main(argv):
-    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "vh", "ds", "dr"],
+    kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "vh", "ds", "dr", "setg", "rstg"],
              "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"],
              "latch": ["current", "before", "after", "out_low", "out_high", "drive"]}
     if len(argv) < 2 or argv[1] not in kinds:

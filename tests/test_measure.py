@@ -41,7 +41,7 @@ def table(times, in_edges, out_edges, vssh=None, start_high=False, out_high=None
     return {"time": times, "in": square(times, in_edges, VDD, start_high=start_high),
             "out": [value + ground for value, ground in zip(out, vssh)], "vssh": vssh,
             "vh": [VH + ground for ground in vssh], "ds": [VH + ground for ground in vssh],
-            "dr": [VH + ground for ground in vssh]}
+            "dr": [VH + ground for ground in vssh], "setg": [0.0] * len(times), "rstg": [0.0] * len(times)}
 
 
 def test_delay_known_answer():
@@ -199,6 +199,64 @@ def test_slew_diode_drive_takes_peak_in_either_order(first, second):
     held = table(times, [20e-9], [22e-9], vssh=vssh)
     held["dr"] = dip(dip(held["dr"], times, 53e-9, first), times, 123e-9, second)
     assert measure.slew_figures(held, VDD, VH, 0.0)["diode_drive_v"] == pytest.approx(max(first, second))
+
+
+def gate_pulse(times, rise, width, high=3.0):
+    return square(times, [rise, rise + width], high)
+
+
+def fast_ramp_table(in_edge, pulse_rise, rising=True, gate="setg", follow=True):
+    """The one edge of IN near a 50 V/ns VSSH rise at 60 ns, with a 1 ns pulse on the given gate,
+    and OUT following IN 2 ns later or staying where it was."""
+    times = steps(150e-9)
+    vssh = ramp(times, 60e-9, 50e9)
+    outs = [in_edge + 2e-9] if follow else []
+    held = table(times, [in_edge], outs, vssh=vssh, start_high=not rising)
+    held[gate] = gate_pulse(times, pulse_rise, 1e-9)
+    return held
+
+
+def test_slew_edge_before_a_fast_ramp_whose_pulse_lands_inside():
+    # IN rises 0.6 ns before the 0.1 ns ramp, and SETG is on from 0.1 ns before it to 0.9 ns after
+    held = fast_ramp_table(59.4e-9, 59.9e-9)
+    figures = measure.slew_figures(held, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_pulses"], figures["ramp_misses"], figures["upsets"]) == (1, 1, 0, 0)
+    # the same edge with its pulse over before the ramp starts meets no ramp
+    early = fast_ramp_table(57.4e-9, 57.9e-9)
+    figures = measure.slew_figures(early, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_pulses"]) == (0, 0)
+
+
+def test_slew_pulse_on_the_other_gate_does_not_count():
+    # a rising edge with only RSTG pulsing, and a falling edge with only SETG pulsing
+    rising = fast_ramp_table(59.4e-9, 59.9e-9, gate="rstg")
+    assert measure.slew_figures(rising, VDD, VH, 0.0)["ramp_pulses"] == 0
+    falling = fast_ramp_table(59.4e-9, 59.9e-9, rising=False, gate="setg")
+    assert measure.slew_figures(falling, VDD, VH, 0.0)["ramp_pulses"] == 0
+    falling = fast_ramp_table(59.4e-9, 59.9e-9, rising=False, gate="rstg")
+    assert measure.slew_figures(falling, VDD, VH, 0.0)["ramp_pulses"] == 1
+
+
+def test_slew_edge_inside_a_ramp_whose_pulse_comes_after_it():
+    held = fast_ramp_table(60.02e-9, 60.6e-9)
+    figures = measure.slew_figures(held, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_pulses"]) == (1, 0)
+
+
+def test_slew_blip_of_vssh_is_no_ramp():
+    # a held edge at 20 ns whose SETG pulse spans a 20 mV step of VSSH, steep but far short of a ramp
+    times = steps(150e-9)
+    vssh = [value + (0.02 if when >= 21e-9 else 0.0) for when, value in zip(times, ramp(times, 60e-9, 50e9))]
+    held = table(times, [20e-9], [22e-9], vssh=vssh)
+    held["setg"] = gate_pulse(times, 20.5e-9, 1e-9)
+    assert measure.ramps(times, vssh) == [pytest.approx((60e-9, 60.1e-9), abs=STEP)]
+    assert measure.slew_figures(held, VDD, VH, 0.0)["ramp_edges"] == 0
+
+
+def test_slew_misses_an_edge_before_a_fast_ramp():
+    missed = fast_ramp_table(59.4e-9, 59.9e-9, rising=False, gate="rstg", follow=False)
+    figures = measure.slew_figures(missed, VDD, VH, 0.0)
+    assert (figures["ramp_edges"], figures["ramp_pulses"], figures["ramp_misses"], figures["upsets"]) == (1, 1, 1, 0)
 
 
 def test_slew_needs_the_diode_nodes(tmp_path):
