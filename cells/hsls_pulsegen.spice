@@ -70,8 +70,8 @@ Xnand_strobe_reset_n1 strobe_reset_n1 set_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 
 Xnand_strobe_reset_p3 strobe_reset_b strobe VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_reset_p2 strobe_reset_b strobe_reset_ok VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_strobe_reset_p1 strobe_reset_b set_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the keeper takes the true complement of strobe_reset_ok, because IN in its place held it on against the
-* stack below it for as long as INIT was high with IN high
+* the keeper is gated by the true complement of strobe_reset_ok, because IN alone would hold it on against
+* the stack below it for as long as INIT is high with IN high
 * 0.5/1, the cell's smallest inverter, as it drives only the keeper's gate
 Xinv_reset_ok_n reset_ok_b strobe_reset_ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xinv_reset_ok_p reset_ok_b strobe_reset_ok VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
