@@ -7,8 +7,8 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS = $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist layout layout_png sim crossings curves model records record_dcd record_spread test signoff pending \
-	check clean tools
+.PHONY: all netlist layout layout_png sim crossings slew50 curves model records record_dcd record_spread test signoff \
+	pending check clean tools
 
 all: netlist
 
@@ -65,6 +65,12 @@ CROSSINGS = ss_hot,ff_cold,ff_hot_low,tt_rc_high,tt_rc_low
 
 crossings: netlist layout
 	signoff sim benches/crossings.toml pulse wilson delay stress --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# slew at 50 V/ns outside CI, once at three corners and in 30 mismatch seeds at tt
+slew50: netlist layout
+	rm -rf build/slew50
+	signoff sim signoff/hsls.toml slew --corner tt,ss_cold,ff_hot --samples 0 --at rate=50 -j 2 --out build/slew50/corners
+	signoff sim signoff/hsls.toml slew --corner tt --samples 30 --at rate=50 -j 2 --out build/slew50/mismatch
 
 # datasheet delay curves, each corner with its own temperature from signoff/hsls.limits.toml, outside CI
 CURVE_CORNERS = tt:27 ss_cold:-40 ff_hot:125
