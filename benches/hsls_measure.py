@@ -243,7 +243,7 @@ def diode_drive(table, windows):
     return peak
 
 
-def pulses(times, gate, vdd):
+def gate_pulses(times, gate, vdd):
     """Intervals in which a pulse gate is above half of VDDL."""
     spans, begin = [], None
     for moment, sense in crossings(times, gate, vdd / 2, 0.1 * vdd):
@@ -290,8 +290,8 @@ def slew_figures(table, vdd, vh, start):
     moving = ramps(times, table["vssh"])
     if not moving:
         raise MeasureError("VSSH has no ramp in the record")
-    ramp_end, pulsed = ramp_edges(times, in_edges, moving, pulses(times, table["setg"], vdd),
-                                  pulses(times, table["rstg"], vdd))
+    ramp_end, pulsed = ramp_edges(times, in_edges, moving, gate_pulses(times, table["setg"], vdd),
+                                  gate_pulses(times, table["rstg"], vdd))
     initial = level_at(times, table["in"], start) > vdd / 2
     upsets = failed = 0
     judged = []
