@@ -8,14 +8,16 @@
 Xsense_p_q q_n Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xsense_n_q q_n Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xsense_hold_q q_n q_s hold_q VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xsense_enable_q hold_q qb_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsense_enable_q hold_q qb_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+Xsense_tie_q hold_q q_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsense_p_qb qb_n QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xsense_n_qb qb_n QB VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xsense_hold_qb qb_n reset_1 hold_qb VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xsense_enable_qb hold_qb q_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsense_enable_qb hold_qb q_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+Xsense_tie_qb hold_qb qb_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffered Q for the set detector and the level path
-Xq_p q_s q_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xq_p q_s q_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 Xq_n q_s q_n VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * edge windows, three inverters each
@@ -40,8 +42,8 @@ Xreset_delay_n3 reset_end reset_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0
 * q_s sits next to the front node, so the inner node is already at the rail when it arrives. In the
 * reset stack the window gate sits there instead: at ff QB falls ahead of Q's sense, and qb_n rising
 * through a 4 um gate next to the front node kicked it 0.5 V above VH while only the keeper held it.
-Xset_top front q_s set_mid VSSH sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xset_bottom set_mid set_end VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xset_top front q_s set_mid VSSH sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xset_bottom set_mid set_end VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xreset_top front reset_end reset_mid VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xreset_bottom reset_mid qb_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -60,13 +62,12 @@ Xkeep_n front stage_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.121
 * tapered inverters
 * the nmos side is the slow one hot, so stage_2 and the output stage carry more nmos than a plain taper
 * the output stage is split into parallel instances because the nfet_g5v0d10v5 model fails its check (negative pclm) for multi-finger devices wider than about 12 um
-Xp2 stage_2 front VH VH sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-Xn2 stage_2 front VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-Xp3 stage_3 stage_2 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=17.5 l=0.5 nf=5 ad=3.045 as=3.045 pd=22.74 ps=22.74
+Xp2 stage_2 front VH VH sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+Xn2 stage_2 front VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xp3 stage_3 stage_2 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 nf=5 ad=3.915 as=3.915 pd=28.74 ps=28.74
 Xn3 stage_3 stage_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xp4_1 OUT stage_3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-Xp4_2 OUT stage_3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-Xp4_3 OUT stage_3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-Xn4_1 OUT stage_3 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=0.5 nf=3 ad=2.204 as=2.204 pd=16.36 ps=16.36
-Xn4_2 OUT stage_3 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=0.5 nf=3 ad=2.204 as=2.204 pd=16.36 ps=16.36
+Xp4_1 OUT stage_3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=27 l=0.5 nf=6 ad=3.915 as=5.22 pd=28.74 ps=38.32
+Xp4_2 OUT stage_3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=27 l=0.5 nf=6 ad=3.915 as=5.22 pd=28.74 ps=38.32
+Xn4_1 OUT stage_3 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xn4_2 OUT stage_3 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 .ends hsls_buffer

@@ -400,21 +400,21 @@ proc center {} {
 proc buffer {} {
     set ::oy [expr {$::oy + [up 33.4]}]
     set ::mx -1
-    devices n 1.86 3.3 0.35 {sense_n_q 2.2 0.5 1 q_n 0.84 0.5 1 set_top 3.5 0.5 1 set_bottom 3.5 0.5 1 \
+    devices n 1.86 3.3 0.35 {sense_n_q 2.2 0.5 1 q_n 0.84 0.5 1 set_top 4 0.5 1 set_bottom 4 0.5 1 \
         level_n2 0.42 0.5 1 level_n1 0.42 0.5 1 keep_n 0.42 4 1 set_delay_n1 0.42 0.5 1 set_delay_n2 0.5 0.5 1 \
         set_delay_n3 1 0.5 1}
-    devices p 1.68 14.4 0.3 {sense_p_q 3.5 0.5 1 sense_hold_q 5 0.5 1 sense_enable_q 5 0.5 1 q_p 3.5 0.5 1 level_p2 1 0.5 1 level_p1 1 0.5 1 \
+    devices p 1.68 14.4 0.3 {sense_p_q 3.5 0.5 1 sense_hold_q 5 0.5 1 sense_enable_q 2.5 0.5 2 sense_tie_q 0.42 0.5 1 q_p 4.5 0.5 1 level_p2 1 0.5 1 level_p1 1 0.5 1 \
         keep_p 0.42 4 1 set_delay_p1 0.42 0.5 1 set_delay_p2 1 0.5 1 set_delay_p3 2 0.5 1}
     set ::mx 1
     # the rest of the nmos row starts after a gap as wide as one device of the QB hold stack above it,
     # so the window chain's nmos and pmos keep the offset that its tracks are laid out for
-    set gap [expr {[width pfet_g5v0d10v5 5 0.5 1] + 0.3}]
+    set gap [expr {[width pfet_g5v0d10v5 5 0.5 1] + [width pfet_g5v0d10v5 2.5 0.5 2] - [width pfet_g5v0d10v5 5 0.5 1] + [width pfet_g5v0d10v5 0.42 0.5 1] - 0.4}]
     set x [devices n 1.86 3.3 0.35 {sense_n_qb 2.2 0.5 1}]
     devices n [expr {$x + 0.35 + $gap}] 3.3 0.35 {reset_delay_n1 0.84 0.5 1 reset_delay_n2 0.42 0.5 1 \
-        reset_delay_n3 1 0.5 1 n2 3.5 0.5 2 n3 4 0.5 2 n4_1 3.8 0.5 3 n4_2 3.8 0.5 3}
-    devices p 1.68 14.4 0.3 {sense_p_qb 3.5 0.5 1 sense_hold_qb 5 0.5 1 sense_enable_qb 5 0.5 1 reset_delay_p1 2 0.5 1 reset_delay_p2 0.42 0.5 1 \
-        reset_delay_p3 2 0.5 1 reset_top 5 0.5 1 reset_bottom 5 0.5 1 p2 3.5 0.5 2 p3 3.5 0.5 5 \
-        p4_1 4.5 0.5 4 p4_2 4.5 0.5 4 p4_3 4.5 0.5 4}
+        reset_delay_n3 1 0.5 1 n2 4 0.5 2 n3 4 0.5 2 n4_1 4 0.5 3 n4_2 4 0.5 3}
+    devices p 1.68 14.4 0.3 {sense_p_qb 3.5 0.5 1 sense_hold_qb 5 0.5 1 sense_enable_qb 2.5 0.5 2 sense_tie_qb 0.42 0.5 1 reset_delay_p1 2 0.5 1 reset_delay_p2 0.42 0.5 1 \
+        reset_delay_p3 2 0.5 1 reset_top 5 0.5 1 reset_bottom 5 0.5 1 p2 4.5 0.5 2 p3 4.5 0.5 5 \
+        p4_1 4.5 0.5 6 p4_2 4.5 0.5 6}
 
     # latch nodes up to the sense gates
     foreach m {-1 1} suffix {q qb} {
@@ -428,16 +428,16 @@ proc buffer {} {
     # the front node crosses on the outer tracks, next to the VSSH ring and the VH track, away from q_s and qb_n;
     # q_n is stretched to the length of qb_n, which crosses the axis to the level path, so the two carry equal wiring
     nets [list \
-        q_n -3.3 {1.0 sense_n_q.s 5.7 q_n.g 11.8 {sense_p_q.s -12} 17.7 {q_p.g -14} 19.5 sense_enable_qb.g} \
+        q_n -3.3 {1.0 sense_n_q.s 5.7 q_n.g 11.8 sense_p_q.s 17.7 {sense_tie_q.g q_p.g -22} 19.5 sense_enable_qb.g} \
         qb_n 3.3 {1.0 sense_n_qb.s 6.3 {reset_delay_n1.g level_n2.g} 11.2 sense_p_qb.s \
-            18.3 {sense_enable_q.g reset_delay_p1.g reset_bottom.g level_p2.g}} \
+            18.3 {sense_enable_q.g sense_tie_qb.g reset_delay_p1.g reset_bottom.g level_p2.g}} \
         q_s -4.6 {1.6 q_n.s 5.7 {set_top.g level_n1.g set_delay_n1.g} 11.2 q_p.s \
             17.1 {sense_hold_q.g level_p1.g set_delay_p1.g}} \
         front -5.6 {1.0 {set_top.d level_n2.d keep_n.s} 7.5 n2.g 10.6 {level_p2.d keep_p.s reset_top.d} \
             20.1 p2.g} \
         set_1 [xof set_delay_n1.s] {1.6 set_delay_n1.s 6.9 set_delay_n2.g 11.2 set_delay_p1.s 18.3 set_delay_p2.g} \
         set_2 [xof set_delay_n2.s] {1.6 set_delay_n2.s 5.7 set_delay_n3.g 11.8 set_delay_p2.s 19.5 set_delay_p3.g} \
-        set_end [xof set_delay_n3.s] {1.6 set_delay_n3.s 7.5 set_bottom.g 11.2 set_delay_p3.s}]
+        set_end [xof set_delay_p3.s] {1.6 set_delay_n3.s 7.5 set_bottom.g 11.2 set_delay_p3.s}]
     nets [list \
         reset_1 4.6 {1.6 reset_delay_n1.s 5.7 reset_delay_n2.g 11.2 reset_delay_p1.s \
             17.1 {sense_hold_qb.g reset_delay_p2.g}} \
@@ -447,13 +447,16 @@ proc buffer {} {
         stage_2 [xof n2.s] {1.6 n2.s 6.9 {keep_n.g n3.g} 11.2 p2.s 18.9 {keep_p.g p3.g}} \
         stage_3 [expr {([lindex $::T(n3.d) end 0] + [xof n4_1.d]) / 2}] {1.6 n3.s 5.7 n4_*.g 11.8 p3.s 17.1 p4_*.g}]
     # the hold stacks join their neighbours' strips in metal 1 across the gap between the devices
-    foreach {a b} {sense_p_q.s sense_hold_q.d sense_hold_q.s sense_enable_q.d
-        sense_p_qb.s sense_hold_qb.d sense_hold_qb.s sense_enable_qb.d} {
-        lassign [lindex $::T($a) 0] xa ya1 ya2
+    foreach {a b} {sense_p_q.s sense_hold_q.d sense_hold_q.s sense_enable_q.d sense_enable_q.d sense_tie_q.d
+        sense_p_qb.s sense_hold_qb.d sense_hold_qb.s sense_enable_qb.d sense_enable_qb.d sense_tie_qb.d} {
+        lassign [lindex $::T($a) end] xa ya1 ya2
         lassign [lindex $::T($b) 0] xb
         set y [expr {($ya1 + $ya2) / 2}]
         paint_at m1 [expr {min($xa, $xb) - 0.13}] [expr {$y - 0.2}] [expr {max($xa, $xb) + 0.13}] [expr {$y + 0.2}]
     }
+    # the two outer strips of each enable, under the hold stack
+    net 11.8 sense_enable_q.d
+    net 11.8 sense_enable_qb.d
     net 1.6 {set_top.s set_bottom.d}
     net 1.6 {level_n2.s level_n1.d}
     net 11.2 {level_p2.s level_p1.d}
@@ -463,14 +466,14 @@ proc buffer {} {
     net 0 {sense_n_q.d q_n.d set_bottom.s level_n1.s set_delay_n*.d keep_n.d sense_n_qb.d reset_delay_n*.d \
         n2.d n3.d n4_*.d -22 22}
     via1 [gx -22] [gy 0]; via1 [gx 22] [gy 0]
-    net 12.4 {sense_p_q.d sense_enable_q.s q_p.d level_p1.s set_delay_p*.d keep_p.d sense_p_qb.d sense_enable_qb.s reset_delay_p*.d reset_bottom.s \
+    net 12.4 {sense_p_q.d sense_enable_q.s sense_tie_q.s q_p.d level_p1.s set_delay_p*.d keep_p.d sense_p_qb.d sense_enable_qb.s sense_tie_qb.s reset_delay_p*.d reset_bottom.s \
         p2.d p3.d p4_*.d -27.3 27.3}
     via2 [gx -27.3] [gy 12.4]; via2 [gx 27.3] [gy 12.4]
 
     # output stage straps to the pins at the right edge of the well
     # the outermost p4 sources sit under the VM and VSSH risers, so they reach the strap through the m2 track alone
     strap VSSH 0 [lmap t [concat $::T(n2.d) $::T(n3.d) $::T(n4_1.d) $::T(n4_2.d)] {lindex $t 0}]
-    strap VH 12.4 [lmap t [concat $::T(p2.d) $::T(p3.d) $::T(p4_1.d) $::T(p4_2.d) $::T(p4_3.d)] {
+    strap VH 12.4 [lmap t [concat $::T(p2.d) $::T(p3.d) $::T(p4_1.d) $::T(p4_2.d)] {
         if {[lindex $t 0] > 28.2} continue; lindex $t 0}]
 
     # OUT on a wide riser between the nmos and pmos drains
