@@ -3,8 +3,8 @@
 
 Run by signoff as a command bench, once for each corner: the stage decks simulate the blocks
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at points around the corner, the model is fitted to
-them, and the whole circuit is simulated at the corner with VSSH at 0 and 5 V. With --stages only
-the stage decks at the corner run, for the mismatch record.
+them, and the whole circuit is simulated at the corner in one run that steps VSSH through 0, 2.5
+and 5 V. With --stages only the stage decks at the corner run, for the mismatch record.
 """
 import argparse
 import json
@@ -37,7 +37,7 @@ RESULTS = {
              "fall_sink", "fall_flip", "fall_slope", "fall_buffer", "fall_d_slope"],
     "buffer": ["rise_sense_slope", "fall_sense_slope"],
     "noise": ["inverter_noise", "set_d_noise", "reset_d_noise", "sense_noise"],
-    "whole": ["rise_whole", "fall_whole"],
+    "whole": [f"{edge}_whole_{level}" for level in (1, 2, 3) for edge in ("rise", "fall")],
 }
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -177,6 +177,25 @@ def jitter_estimate(sim, center, generator, core):
     return result
 
 
+def compare(model, center, whole):
+    """Worst error and each edge's model against the whole-circuit run, whose levels are numbered
+    in the order of VSSH_COMPARED."""
+    worst = 0.0
+    compared = []
+    for level, vssh in enumerate(VSSH_COMPARED, 1):
+        for edge in hsls_model.EDGES:
+            name = f"{edge}_whole_{level}"
+            if name not in whole:
+                raise BenchError(f"no whole-circuit delay {name}")
+            predicted = model.delay(edge, vddl=center["vddl"], vh=center["vh"], vssh=vssh, temp=center["temp"])
+            simulated = whole[name]
+            error = error_pct(predicted, simulated)
+            worst = max(worst, error)
+            compared.append({"edge": edge, "vssh": vssh, "model_ns": predicted * 1e9,
+                             "transistors_ns": simulated * 1e9, "error_pct": error})
+    return worst, compared
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--stages", action="store_true", help="only the stage decks at the corner")
@@ -201,18 +220,9 @@ def main(argv=None):
     jitter = jitter_estimate(sim, center, generator[0], core[0])
     model = hsls_model.fit(generator, core, core, center)
 
-    worst = 0.0
-    compared = []
-    for vssh in VSSH_COMPARED:
-        point = dict(center, vssh=vssh)
-        whole = sim.run("whole", point)
-        for edge in hsls_model.EDGES:
-            predicted = model.delay(edge, vddl=point["vddl"], vh=point["vh"], vssh=vssh, temp=point["temp"])
-            simulated = whole[f"{edge}_whole"]
-            error = error_pct(predicted, simulated)
-            worst = max(worst, error)
-            compared.append({"edge": edge, "vssh": vssh, "model_ns": predicted * 1e9,
-                             "transistors_ns": simulated * 1e9, "error_pct": error})
+    whole = sim.run("whole", dict(center, vssh=VSSH_COMPARED[0]),
+                    {"vssh_2": VSSH_COMPARED[1], "vssh_3": VSSH_COMPARED[2]})
+    worst, compared = compare(model, center, whole)
 
     (folder / "model.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "center": center, "parameters": model.to_dict(),

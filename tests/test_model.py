@@ -224,3 +224,58 @@ def test_done_at_matches_the_keys_and_falls_back_to_the_center():
     assert model_bench.done_at(points, {"vddl": 1.62, "temp": 27.0, "vh": 5.5}, ("vddl", "temp"))["tag"] == "low"
     assert model_bench.done_at(points, {"vddl": 1.8, "temp": 125.0}, ("vddl", "temp"))["tag"] == "hot"
     assert model_bench.done_at(points, {"vddl": 1.98, "temp": 27.0}, ("vddl", "temp"))["tag"] == "center"
+
+
+# whole-circuit comparison, levels of VSSH in one run
+
+def whole_run(model, center, scale=None):
+    scale = scale or {}
+    return {f"{edge}_whole_{level}": model.delay(edge, vddl=center["vddl"], vh=center["vh"], vssh=vssh,
+                                                 temp=center["temp"]) * scale.get((edge, level), 1.0)
+            for level, vssh in enumerate(model_bench.VSSH_COMPARED, 1) for edge in hsls_model.EDGES}
+
+
+AT_CORNER = {"vddl": 1.8, "vh": 5.0, "vssh": 0.0, "temp": 27.0}
+
+
+def test_compare_known_answer_and_levels():
+    model = known_model()
+    worst, compared = model_bench.compare(model, AT_CORNER, whole_run(model, AT_CORNER, {("fall", 2): 1 / 1.25}))
+    assert worst == pytest.approx(25.0)
+    row = max(compared, key=lambda row: row["error_pct"])
+    assert (row["edge"], row["vssh"]) == ("fall", model_bench.VSSH_COMPARED[1])
+    assert len(compared) == 2 * len(model_bench.VSSH_COMPARED)
+
+
+@pytest.mark.parametrize("first, second", [(("rise", 1), ("fall", 3)), (("fall", 3), ("rise", 1))])
+def test_compare_takes_the_worst_in_either_order(first, second):
+    model = known_model()
+    worst, _ = model_bench.compare(model, AT_CORNER, whole_run(model, AT_CORNER, {first: 1 / 1.1, second: 1 / 1.5}))
+    assert worst == pytest.approx(50.0)
+
+
+def test_compare_swapped_levels_are_seen():
+    model = known_model()
+    whole = whole_run(model, AT_CORNER)
+    whole["rise_whole_1"], whole["rise_whole_3"] = whole["rise_whole_3"], whole["rise_whole_1"]
+    worst, _ = model_bench.compare(model, AT_CORNER, whole)
+    assert worst > 1.0
+
+
+@pytest.mark.parametrize("garble", ["missing", "zero"])
+def test_compare_bad_whole_run_fails(garble):
+    model = known_model()
+    whole = whole_run(model, AT_CORNER)
+    if garble == "missing":
+        del whole["fall_whole_2"]
+    else:
+        whole["fall_whole_2"] = 0.0
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compare(model, AT_CORNER, whole)
+
+
+def test_whole_deck_prints_every_result():
+    deck = (ROOT / "benches/model_whole.sp").read_text()
+    printed = [line for line in deck.splitlines() if line.startswith("print ")]
+    assert len(printed) == 1
+    assert sorted(printed[0].split()[1:]) == sorted(model_bench.RESULTS["whole"])
