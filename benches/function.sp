@@ -4,9 +4,12 @@ hsls function, whole circuit with the sequencer, CLK at 100 MHz
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * EN rises at 20 ns, the sequencer's second strobe follows the clock edge at 85 ns and the
-* refresh every 640 ns after it; the races put an IN edge across the refresh and replica pulses
-.param first=120n second=560n strobe=85.05n
-.param race1={strobe+1280n+0.5n} race2={strobe+1920n+3n} race3={strobe+2560n+5.5n} race4={strobe+3200n+6.5n}
+* refresh every 640 ns after it; the races put an IN edge across the refresh and replica pulses of
+* four refreshes in a row. The second pattern is placed so that its fourth rise is the first race,
+* and one more rise after it leaves IN high for the second race.
+.param first=120n strobe=85.05n
+.param race1={strobe+640n+0.5n} race2={strobe+1280n+3n} race3={strobe+1920n+5.5n} race4={strobe+2560n+6.5n}
+.param second={race1-150n} rearm={second+400n}
 .param tend={race4+40n}
 
 Vvdd vddl 0 {vdd}
@@ -30,7 +33,7 @@ Vin in_source 0 pwl(0 0 {first+0n} 0 {first+0.1n} {vdd} {first+25n} {vdd} {first
 + {second+250n} 0 {second+250.1n} {vdd} {second+275n} {vdd} {second+275.1n} 0
 + {second+300n} 0 {second+300.1n} {vdd} {second+325n} {vdd} {second+325.1n} 0
 + {second+350n} 0 {second+350.1n} {vdd} {second+375n} {vdd} {second+375.1n} 0
-+ {race1} 0 {race1+0.1n} {vdd} {race2} {vdd} {race2+0.1n} 0
++ {rearm} 0 {rearm+0.1n} {vdd} {race2} {vdd} {race2+0.1n} 0
 + {race3} 0 {race3+0.1n} {vdd} {race4} {vdd} {race4+0.1n} 0)
 
 Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
