@@ -1,4 +1,4 @@
-hsls start-up with EN high through a VH ramp of 10 us
+hsls start-up with EN high and CLK running through a VH ramp of 10 us
 .include ../cells/hsls.spice
 .include hsls_fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

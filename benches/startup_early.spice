@@ -1,6 +1,6 @@
 * orders that the datasheet rules out, printed only: VH ramps by {tramp} from {tstart} with EN
-* already high, once with CLK of period {period} running (early) and once with CLK stopped (stopped);
-* IN stays low, and {after} is chosen so that a refresh after VH is valid falls inside the run
+* already high and CLK of period {period} running; IN stays low, and {after} is chosen so that a
+* refresh after VH is valid falls inside the run
 .param tvalid={tstart+tramp} tend={tvalid+after}
 
 Vvdd vddl 0 {vdd}
@@ -17,22 +17,16 @@ Vmark mark 0 pulse(0 1 5.2n 0.3n 0.5n 1n {period/2})
 Rmark mark 0 1k
 Xearly vddl vssh vh_early in_source en_source clk_early in_early en_early clk_early_in out_early hsls_fixture
 
-Vvh_stopped vh_stopped vssh pwl(0 0 {tstart} 0 {tvalid} {vh})
-Vclk_stopped clk_stopped 0 0
-Xstopped vddl vssh vh_stopped in_source en_source clk_stopped in_stopped en_stopped clk_stopped_in out_stopped hsls_fixture
-
 .csparam tstop={tend} check={tend-1n} tmax={tmax} valid={tvalid} half_vh={vh/2} half_vdd={vdd/2}
 .control
 set num_threads=1
-save v(out_early) v(out_stopped) v(xearly.xdut.rfs) v(vssh)
+save v(out_early) v(xearly.xdut.rfs) v(vssh)
 tran 50p $&tstop 0 $&tmax
 meas tran second_strobe when v(xearly.xdut.rfs)=$&half_vdd rise=2
 meas tran last_refresh when v(xearly.xdut.rfs)=$&half_vdd rise=last
 meas tran early_out find v(out_early) at=$&check
-meas tran stopped_out find v(out_stopped) at=$&check
 let second_strobe_ns = second_strobe*1e9
 let early_refreshed = last_refresh gt valid
 let early_wrong = early_out gt half_vh
-let stopped_high = stopped_out gt half_vh
-print second_strobe_ns early_refreshed early_wrong stopped_high
+print second_strobe_ns early_refreshed early_wrong
 .endc

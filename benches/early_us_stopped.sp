@@ -1,0 +1,7 @@
+hsls start-up with EN high and CLK stopped through a VH ramp of 10 us
+.include ../cells/hsls.spice
+.include hsls_fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param tstart=10n tramp=10u tmax=4n after=1.5u
+.include startup_stopped.spice
+.end
