@@ -401,10 +401,10 @@ proc buffer {} {
     set ::oy [expr {$::oy + [up 33.4]}]
     set ::mx -1
     devices n 1.86 3.3 0.35 {sense_n_q 2.2 0.5 1 q_n 0.84 0.5 1 set_top 4 0.5 1 set_bottom 4 0.5 1 \
-        level_n2 0.42 0.5 1 level_n1 0.42 0.5 1 keep_n 0.42 4 1 set_delay_n1 0.42 0.5 1 set_delay_n2 0.5 0.5 1 \
+        level_n2 0.42 0.5 1 level_n1 0.42 0.5 1 keep_n 0.42 4 1 set_delay_n1 0.42 0.5 1 set_delay_n2 0.84 0.5 1 \
         set_delay_n3 1 0.5 1}
     devices p 1.68 14.4 0.3 {sense_p_q 3.5 0.5 1 sense_hold_q 5 0.5 1 sense_enable_q 2.5 0.5 2 sense_tie_q 0.42 0.5 1 q_p 4.5 0.5 1 level_p2 1 0.5 1 level_p1 1 0.5 1 \
-        keep_p 0.42 4 1 set_delay_p1 0.42 0.5 1 set_delay_p2 1 0.5 1 set_delay_p3 2 0.5 1}
+        keep_p 0.42 4 1 set_delay_p1 0.42 0.5 1 set_delay_p2 1.5 0.5 1 set_delay_p3 2 0.5 1}
     set ::mx 1
     # the rest of the nmos row starts after a gap as wide as one device of the QB hold stack above it,
     # so the window chain's nmos and pmos keep the offset that its tracks are laid out for
