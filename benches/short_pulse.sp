@@ -6,9 +6,10 @@ hsls short pulses, IN pulses of 0.3 to 3 ns high and low, EN low and CLK stopped
 .param vssh=0
 .param w1=0.3n w2=0.5n w3=0.8n w4=1n w5=1.5n w6=2n w7=3n
 
-* a pulse every 16 ns, so that each pulse and the replica pulse after it (10 ns at ss_cold) have ended
-* before the next
-.param gap=16n
+* a pulse every 25 ns, so that each pulse and the replica pulse after it have ended, and the mirror
+* nodes have recovered, before the next; at 16 ns a 1.5 ns low pulse at ss_cold, -40 C flipped the
+* latch for 0.92 ns in place of 1.21 ns
+.param gap=25n
 .param h1=25n h2={h1+gap} h3={h2+gap} h4={h3+gap} h5={h4+gap} h6={h5+gap} h7={h6+gap}
 .param rise={h7+gap}
 .param l1={rise+gap} l2={l1+gap} l3={l2+gap} l4={l3+gap} l5={l4+gap} l6={l5+gap} l7={l6+gap}

@@ -251,19 +251,138 @@ gate and PMOS drain-source voltages at ff_hot from 5.556 to 5.542 V and from 5.5
 because the cascodes and the deep n-well under the lanes had since taken over their work. They
 were removed from the mirror and from the layout.
 
-Window chains of the edge detectors
------------------------------------
+Front end sized to its loads
+----------------------------
 
-The first CI run of the drawn front end (a clean clone of commit 1215234) read 6.115 V from gate
-to source and 5.774 V from drain to source at ff_hot, and 5.533 V at tt, against 5.556 V and
-5.528 V before. Both are on the middle node of the set window chain, three w=0.42 l=1 inverters
-in a row at fan-out 1. Each node is small and driven slowly, so the Miller charge of the next
-stage's input kicks it 0.3 to 0.6 V past the rails at every edge, the same mechanism as in the
-pulse generator at a larger scale. Loading each window node to a fan-out of about four, or a
-chain of short-channel inverters with a capacitor, should bring it back under the latch node's
-figure. This was not done, and the stress rows carry the new figures. Window inverters at
-l=0.5, tried in a copy of the project, passed DRC, LVS and the core's rows, but the stress was not
-measured before the end of the work.
+The CI run of commit 1215234 read 6.115 V from gate to source and 5.774 V from drain to source at
+ff_hot (6.064 V and 5.891 V at ff, -40 C), on the middle and last nodes of the set window chain.
+Those nodes were held by w=0.42 l=1 inverters at fan-out 1, so the next stage's gates and the
+detector's gate-drain charge kicked them 0.27 to 0.41 V past the rails. The chains are now l=0.5,
+the middle stage carries the wider gates of the last one, and the last stage is sized for the
+detector's gate. In the core deck, which gives the same figures as the stress bench's worst edge
+without its ramps, that alone left the front node as the worst node.
+
+The front node then rose 0.53 V above VH at ff, -40 C. QB falls ahead of Q's sense at ff, qb_n
+rose through the 4 um gate of the reset detector next to the front node, and only the keeper held
+the node while the level path let go. The reset stack now has its window gate next to the front
+node and qb_n on the VH side, which brought the node to 0.13 V above VH. The set stack keeps q_s
+next to the front node. Swapping the reset stack back, tried again on a later sizing, gave
+5.869 V and no gain in delay. The front node crosses the axis on the tracks next to the VSSH ring
+and the VH track, away from q_s and qb_n, and q_n is stretched so that the two sense outputs carry
+about the same wiring.
+
+The runt of finding 29 needed a sense trip above the point where the latch crosses. A hold PMOS on
+each sense output, gated by the buffered sense output, lifted the rising trip to about 0.72 of VH
+with a w=3.5 hold. A 1.5 ns low pulse at ss_cold, -40 C then flipped the latch for only 1.2 ns,
+QB peaked at 0.73 of VH, and OUT never moved (width error 1.47 ns). A w=2.5 hold, with a trip near
+0.63 of VH, passed that case but fired on runts at tt with VSSH 5 V (Q 0.45 V above QB at most).
+The hold is therefore enabled only while the other latch node is high: a PMOS gated by the other
+sense output sits in series with it, so the trip is about 0.68 of VH while the latch has not moved
+and about 0.46 of VH once the other node has fallen. The series node floated 0.27 V above VH in
+the state where its own node is high and put 5.772 V across the hold PMOS at ff_hot. A w=0.42 tie
+gated by the node's own sense output holds it at VH in that state. The enable is two fingers, so
+that the tie abuts its outer strip, and the two outer strips join on the track that q_n gave up.
+
+The wider sense and detector devices pushed the right-hand rows of the buffer to the edge of the
+latch p-well. The nmos row on the QB side starts after a gap as wide as one device of the hold
+stack above it, which keeps the offset between the window chain's nmos and pmos that its tracks
+are laid out for. The third output nmos gave way to four fingers a device, 12 um each, and the
+output pmos to two six-finger devices. A five-finger pmos at w=5 a finger broke the metal 1
+spacing between its gate contacts and the strips.
+
+The buffer delay row now runs at -40 C and 125 C. The sizings tried, with the buffer delay of the
+core bench at ss, 125 C, VSSH 0 V and the worst gate and PMOS drain figures of the core deck at
+ff, -40 C and 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Buffer delay, rise / fall (ns)
+     - Gate, -40 / 125 C (V)
+     - PMOS drain, -40 / 125 C (V)
+   * - as built at commit f92a236
+     - 1.515 / 1.653
+     - 6.065 / 6.108
+     - 5.742 / 5.771
+   * - windows at l=0.5, single hold w=2, reset stack as before
+     - 1.879 / 1.654
+     - 6.030 / 5.883
+     - 5.633 / 5.621
+   * - reset stack with its window gate next to the front node
+     - 1.851 / 1.654
+     - 5.636 / 5.626
+     - 5.636 / 5.626
+   * - wider sense, q_s, set stack and stage 2, single hold w=3.5
+     - 1.433 / 1.589
+     - 5.621 / 5.601
+     - 5.586 / 5.592
+   * - reset stack at w=5, third output nmos, stage 3 wider
+     - 1.454 / 1.417
+     - 5.617 / 5.611
+     - 5.588 / 5.596
+   * - single hold w=2.5 (runts at tt fire a detector)
+     - 1.328 / 1.287
+     - 5.629 / 5.623
+     - 5.647 / 5.587
+   * - hold enabled by the other node, no tie
+     - 1.491 / 1.468
+     - 5.618 / 5.612
+     - 5.641 / 5.772
+   * - with the tie, output stage in two devices
+     - 1.518 / 1.498
+     - 5.624 / 5.611
+     - 5.581 / 5.590
+   * - set stack w=4, q_s w=4.5, stage 2 at 9 and 8 um
+     - 1.461 / 1.522
+     - 5.675 / 5.661
+     - 5.634 / 5.612
+   * - stage 2 at 7 um, stage 3 pmos 22.5 um, output nmos 24 um, set window middle stage wider (built)
+     - 1.484 / 1.494
+     - 5.645 / 5.638
+     - 5.601 / 5.590
+
+The built sizing is the one with the lowest stress among those that meet the buffer delay row and
+both short-pulse rows. On the whole circuit at ss_cold, 125 C, VSSH 0 V it gives 3.41 ns rising and
+3.51 ns falling, against the 3.0 ns goal. The review's trial of a front end two to three times wider
+reached 2.94 to 3.06 ns with a sense trip near half of VH and 5.71 to 5.82 V of gate stress. The
+raised trip that rejects runts costs about 0.25 ns of sense delay on each edge at ss_cold, 125 C,
+because Q and QB move at about 3 V/ns there, so the goal rows stay missed and printed.
+
+Strobe-reset keeper during INIT
+-------------------------------
+
+The follower keeper of the strobe-reset NAND was gated by IN as a stand-in for the complement of
+strobe_reset_ok. While INIT is high the two differ, and the keeper conducted against its stack
+for the two clocks of INIT, 0.12 to 0.22 mA from VDDL. It is now gated by reset_ok_b from a
+0.5/1 um inverter on strobe_reset_ok. In the pulse generator alone with IN high through INIT, the
+VDDL current 3 to 9 ns after INIT rises fell from 169, 125 and 223 uA to 10, 10 and 23 uA at tt,
+ss_cold and ff_hot, the idle current of the reference and the delay sources.
+
+Slew edges at fast ramps
+------------------------
+
+The slew benches placed their edges inside the ramps at a fifth of the ramp. Above about
+10 V/ns the ramp ended before the IN edge had passed the input buffer and the pulse generator
+(0.6 to 0.9 ns), so no pulse reached the core while VSSH moved. Each IN edge now leads the middle
+of its ramp by 1 ns, and the measure counts an edge as at a ramp when its own SETG or RSTG pulse
+overlaps the ramp. A VSSH step of a few millivolts from the supply current of a fast edge then
+read as a ramp at 50 V/ns, so a ramp must also move VSSH by more than 1 V.
+
+Bench time
+----------
+
+The CI run of commit f92a236 took 38 min 37 s, 855 s of it the planted faults, nearly all the
+model fault. The model bench compared the model with three whole-circuit runs of 140 ns; it now
+makes one run of 197 ns in which VSSH steps from 0 to 2.5 to 5 V at 0.5 V/ns, with a fall and a
+rise measured at each level on each side's second pulse, because the first set pulse after the
+operating point is 0.2 ns fast. The model error at tt then read 2.13% in place of 1.07%, since
+the edges come 10 to 35 ns after a VSSH step. The function bench's four refresh races sit on the
+refreshes at 725 to 2645 ns in place of 1365 to 3285 ns, and the stopped-clock instance of each
+power-up bench runs as a bench of its own beside the one with the clock. Breakpoints only around
+the edges and ramp corners of the stress bench saved almost nothing, because the time goes where
+the circuit switches, which is where the peaks are; the stress rows instead run at ss_cold and
+ff_hot only, at both temperature ends. The short-pulse bench spaces its pulses 16 ns apart.
 
 Slew benches under mismatch
 ---------------------------

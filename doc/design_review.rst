@@ -270,3 +270,51 @@ without a bench behind them and a CI script that could not run with the system's
      - serious
      - .ci/run installs NumPy and pytest into a virtual environment under build/.
      - .ci/run on a clean clone with the system's Python and with the Python of the tools
+   * - At ff_hot the middle and last nodes of the set window chain, held by w=0.42 l=1
+       inverters at fan-out 1, were kicked 0.27 to 0.41 V past the rails by the next gates and
+       the detector's gate-drain charge, and the front node 0.17 V by the wiring of q_s and qb_n
+       (6.115 V gate, 5.774 V PMOS drain, 6.064 V and 5.891 V at ff, -40 C, where the rows did
+       not run).
+     - serious
+     - Window chains at l=0.5 with each stage sized for the gates it drives, the reset detector
+       with its window gate next to the front node, the front node's crossing tracks next to the
+       supply tracks, q_n stretched to the wiring of qb_n, and a tie on each sense hold stack's
+       inner node. The rows still miss 5.5 V because VH equals the rating, and stay out of reach
+       with records of these attempts.
+     - stress rows at ss_cold and ff_hot, each at -40 C and 125 C
+   * - The buffer delay row ran at each corner's own temperature, so ss was judged at -40 C
+       (1.26 ns) while ss at 125 C gave 1.515 ns rising and 1.653 ns falling against 1.5 ns.
+     - serious
+     - The row and the core delay row run at -40 C and 125 C, and the front end's NMOS side,
+       stage 3 and the output stage were widened to meet it with the higher sense trip.
+     - buffer_delay and core_delay at both temperature ends and both VSSH levels
+   * - The 3.0 ns goal and the stress figure pull against each other. A front end two to three
+       times wider met the goal but lifted the gate figure to 5.71 to 5.82 V.
+     - minor
+     - Each overshooting node got a driver scaled to its own load. The goal is not met together
+       with the runt rejection below, whose raised sense trip costs about 0.25 ns at ss_cold,
+       125 C. The design notes record every sizing tried with its delay and stress.
+     - delay_rise_goal and delay_fall_goal (printed), stress rows, and the design notes,
+       Front end sized to its loads
+   * - A 0.5 ns high pulse on IN overlapped the set and reset pulses, Q rose to 3.0 V and fell
+       back without crossing QB, and the set detector fired on the runt through a sense trip
+       near half of VH, giving a 1.5 to 2 ns OUT pulse that the latch never made.
+     - serious
+     - Each sense inverter has a hold stack that lifts its trip to about 0.68 of VH while the
+       other latch node is high and lets it fall to about 0.46 of VH once that node has
+       fallen, so runts fire no detector and a flip cut short by the next edge still reaches
+       OUT.
+     - short-pulse bench: short_pulse_unmade and short_pulse_width at every corner, both
+       temperature ends and both VSSH levels
+   * - While INIT was high, the follower keeper of the strobe-reset NAND conducted against its
+       stack and drew 0.12 to 0.22 mA from VDDL for two clocks.
+     - minor
+     - The keeper is gated by a true complement of strobe_reset_ok from its own inverter; the
+       VDDL current during INIT fell to the reference's 10 uA at tt and ss_cold.
+     - function bench; the pulse generator's own scratch run, not kept
+   * - Above about 10 V/ns the slew bench put no IN edge inside a ramp, because the ramp ended
+       before the input buffer's delay.
+     - minor
+     - Each IN edge leads the middle of its ramp by 1 ns, so its pulse is on at the core while
+       VSSH moves, and the slew measure counts the pulses that overlap a ramp.
+     - slew and slew2, and the 50 V/ns record outside CI (make slew50)
