@@ -382,7 +382,10 @@ refreshes at 725 to 2645 ns in place of 1365 to 3285 ns, and the stopped-clock i
 power-up bench runs as a bench of its own beside the one with the clock. Breakpoints only around
 the edges and ramp corners of the stress bench saved almost nothing, because the time goes where
 the circuit switches, which is where the peaks are; the stress rows instead run at ss_cold and
-ff_hot only, at both temperature ends. The short-pulse bench spaces its pulses 16 ns apart.
+ff_hot only, at both temperature ends. The short-pulse bench keeps its pulses 25 ns apart: at
+16 ns a 1.5 ns low pulse at ss_cold, -40 C flipped the latch for 0.92 ns in place of 1.21 ns,
+because the mirror nodes had not recovered from the pulse before, and its width error read
+0.67 ns.
 
 Slew benches under mismatch
 ---------------------------
