@@ -32,10 +32,10 @@ Xset_delay_p3 set_end set_2 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58
 Xset_delay_n3 set_end set_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreset_delay_p1 reset_1 qb_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset_delay_n1 reset_1 qb_n VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xreset_delay_p2 reset_2 reset_1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xreset_delay_n2 reset_2 reset_1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_delay_p2 reset_2 reset_1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset_delay_n2 reset_2 reset_1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xreset_delay_p3 reset_end reset_2 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreset_delay_n3 reset_end reset_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset_delay_n3 reset_end reset_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * edge detectors on the front node
 * Q rising pulls it low and QB rising pulls it high, each until its window closes. In the set stack

@@ -410,9 +410,9 @@ proc buffer {} {
     # so the window chain's nmos and pmos keep the offset that its tracks are laid out for
     set gap [expr {[width pfet_g5v0d10v5 5 0.5 1] + [width pfet_g5v0d10v5 2.5 0.5 2] - [width pfet_g5v0d10v5 5 0.5 1] + [width pfet_g5v0d10v5 0.42 0.5 1] - 0.4}]
     set x [devices n 1.86 3.3 0.35 {sense_n_qb 2.2 0.5 1}]
-    devices n [expr {$x + 0.35 + $gap}] 3.3 0.35 {reset_delay_n1 0.84 0.5 1 reset_delay_n2 0.42 0.5 1 \
-        reset_delay_n3 1 0.5 1 n2 4 0.5 2 n3 4 0.5 2 n4_1 4 0.5 3 n4_2 4 0.5 3}
-    devices p 1.68 14.4 0.3 {sense_p_qb 3.5 0.5 1 sense_hold_qb 5 0.5 1 sense_enable_qb 2.5 0.5 2 sense_tie_qb 0.42 0.5 1 reset_delay_p1 2 0.5 1 reset_delay_p2 0.42 0.5 1 \
+    devices n [expr {$x + 0.35 + $gap}] 3.3 0.35 {reset_delay_n1 0.84 0.5 1 reset_delay_n2 0.5 0.5 1 \
+        reset_delay_n3 2 0.5 1 n2 4 0.5 2 n3 4 0.5 2 n4_1 4 0.5 3 n4_2 4 0.5 3}
+    devices p 1.68 14.4 0.3 {sense_p_qb 3.5 0.5 1 sense_hold_qb 5 0.5 1 sense_enable_qb 2.5 0.5 2 sense_tie_qb 0.42 0.5 1 reset_delay_p1 2 0.5 1 reset_delay_p2 1 0.5 1 \
         reset_delay_p3 2 0.5 1 reset_top 5 0.5 1 reset_bottom 5 0.5 1 p2 4.5 0.5 2 p3 4.5 0.5 5 \
         p4_1 4.5 0.5 6 p4_2 4.5 0.5 6}
 
