@@ -82,7 +82,7 @@ class Simulator:
         lines = (ROOT / "cells/hsls.spice").read_text().splitlines()
         self.top.write_text("\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n")
 
-    def run(self, kind, point, extra=None):
+    def start(self, kind, point, extra=None):
         body = (ROOT / f"benches/model_{kind}.sp").read_text().split("\n", 1)
         includes = [self.header, self.netlist]
         if kind in ("generator", "whole"):
@@ -105,15 +105,24 @@ class Simulator:
         lines += [".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()),
                   f".temp {point['temp']:g}", ".control" + body[1].split("\n.control", 1)[1]]
         deck.write_text("\n".join(lines))
-        log = self.folder / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log.name}")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        return kind, deck, process
+
+    def finish(self, started):
+        kind, deck, process = started
+        output = process.communicate()[0]
+        log = deck.with_suffix(".log")
+        log.write_text(output)
+        if process.returncode != 0:
+            raise BenchError(f"ngspice failed on {deck.name} (exit {process.returncode}), see {log.name}")
         try:
-            return parse_results(result.stdout, RESULTS[kind])
+            return parse_results(output, RESULTS[kind])
         except BenchError as error:
             raise BenchError(f"{deck.name}: {error}") from None
+
+    def run(self, kind, point, extra=None):
+        return self.finish(self.start(kind, point, extra))
 
 
 def gate_drive(generator):
@@ -216,12 +225,15 @@ def main(argv=None):
             print(f"{name}_ns = {value * 1e9:.4f}")
         return 0
 
-    generator, core = stage_points(sim, center)
-    jitter = jitter_estimate(sim, center, generator[0], core[0])
+    # the whole circuit needs nothing from the stages, so it runs beside them, one ngspice each
+    whole_run = sim.start("whole", dict(center, vssh=VSSH_COMPARED[0]),
+                          {"vssh_2": VSSH_COMPARED[1], "vssh_3": VSSH_COMPARED[2]})
+    try:
+        generator, core = stage_points(sim, center)
+        jitter = jitter_estimate(sim, center, generator[0], core[0])
+    finally:
+        whole = sim.finish(whole_run)
     model = hsls_model.fit(generator, core, core, center)
-
-    whole = sim.run("whole", dict(center, vssh=VSSH_COMPARED[0]),
-                    {"vssh_2": VSSH_COMPARED[1], "vssh_3": VSSH_COMPARED[2]})
     worst, compared = compare(model, center, whole)
 
     (folder / "model.json").write_text(json.dumps(

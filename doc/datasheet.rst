@@ -130,11 +130,14 @@ and pulls QB down through an NMOS mirror on VSSH fed by the mirror's second outp
 pulse does the same the other way round. The pull-up is the faster of the two, so the node pulled
 up crosses half of VH about 0.9 ns before the other one falls at ss_cold, and both nodes are high
 together for a short time at every flip. The buffer therefore takes each output edge from the
-node that is pulled up. Its front end senses Q and QB with equal inverters whose trip point sits
-near half of VH, fires a short pulse on the front node when either one rises (Q rising drives OUT
-high, QB rising drives it low), and holds the front node with a keeper between edges. A level path
-that conducts only while Q and QB disagree sets OUT when a reset or refresh finds the latch already
-in its state, and rests while both nodes are high. Each output group drives its node through a PMOS cascode whose gate sits on VM, a
+node that is pulled up. Its front end senses Q and QB with equal inverters, fires a short pulse on
+the front node when either one rises (Q rising drives OUT high, QB rising drives it low), and holds
+the front node with a keeper between edges. Each sense inverter trips at about 0.68 of VH while the
+other latch node is still high, and at about 0.46 of VH once that node has fallen. A runt from set
+and reset pulses that overlap after a short IN pulse stops near 0.6 of VH beside the other node and
+fires no detector, while a flip that the next edge cuts short still reaches OUT. A level path that
+conducts only while Q and QB disagree sets OUT when a reset or refresh finds the latch already in
+its state, and rests while both nodes are high. Each output group drives its node through a PMOS cascode whose gate sits on VM, a
 capacitive mid-rail about a third of the way from VSSH to VH, so that the outputs stay within
 their rating when a falling ramp of VSSH leaves the mirror's gate nodes above VH. Weak PMOS gated
 by VM return those nodes to VH after the ramp.

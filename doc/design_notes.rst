@@ -377,14 +377,16 @@ fault. The model bench compared the model with three whole-circuit runs of 140 n
 run of 197 ns in which VSSH steps from 0 to 2.5 to 5 V at 0.5 V/ns, with a fall and a rise measured
 at each level on each side's second pulse, because the first set pulse after the operating point is
 0.2 ns fast. The model error at tt then read 2.13% in place of 1.07%, since the edges come 10 to 35
-ns after a VSSH step. The function bench's four refresh races sit on the refreshes at 725 to 2645 ns
-in place of 1365 to 3285 ns, and the stopped-clock instance of each power-up bench runs as a bench
-of its own beside the one with the clock. Breakpoints only around the edges and ramp corners of the
-stress bench saved almost nothing, because the time goes where the circuit switches, which is where
-the peaks are; the stress rows instead run at ss_cold and ff_hot only, at both temperature ends. The
-short-pulse bench keeps its pulses 25 ns apart: at 16 ns a 1.5 ns low pulse at ss_cold, -40 C
-flipped the latch for 0.92 ns in place of 1.21 ns, because the mirror nodes had not recovered from
-the pulse before, and its width error read 0.67 ns.
+ns after a VSSH step. The whole-circuit run goes beside the stage decks, one ngspice each, so the
+bench takes about 160 s a corner in place of 280 s, which matters most under the model's fault,
+where the corners run two at a time. The function bench's four refresh races sit on the refreshes at
+725 to 2645 ns in place of 1365 to 3285 ns, and the stopped-clock instance of each power-up bench
+runs as a bench of its own beside the one with the clock. Breakpoints only around the edges and ramp
+corners of the stress bench saved almost nothing, because the time goes where the circuit switches,
+which is where the peaks are. The stress rows instead run at ss_cold and ff_hot only, at both
+temperature ends. The short-pulse bench keeps its pulses 25 ns apart: at 16 ns a 1.5 ns low pulse at
+ss_cold, -40 C flipped the latch for 0.92 ns in place of 1.21 ns, because the mirror nodes had not
+recovered from the pulse before, and its width error read 0.67 ns.
 
 Slew benches under mismatch
 ---------------------------

@@ -117,6 +117,11 @@ the same eight cores, most of it the function bench:
 
     make sim
 
+Run the slew bench at 50 V/ns once at tt, ss_cold and ff_hot, and in 30 mismatch seeds at tt,
+outside CI (the datasheet records the results under Crossings):
+
+    make slew50
+
 Run the sequencer's testbench and reset test in Icarus, and its OpenROAD flow at 100 MHz with
 the slow and fast corners:
 
