@@ -168,25 +168,14 @@ with CLK stopped.
 Performance
 -----------
 
-The buffer now takes each output edge from the latch node that is pulled up, the buffer is drawn
-with the core and the latch inverters are stronger. The clean-clone run of commit 1215234 gave, on
-the extracted core, at most 3.46 ns rising and 3.66 ns falling (ss_cold, 125 C, VSSH 0 V), skew
-at most 0.28 ns, energy 47.0 uW/MHz at tt, static current at most 0.22 uA at ff_hot, a latch that
-holds 12.5 uA out of one diode at ss, 125 C and flips at 31.3 uA at ff, -40 C, no upset or OUT
-excursion at 1 and 2 V/ns and in 30 seeds, and a model error of at most 2.4%. The project's goals
-of 3.0 ns on both edges at ss_cold, 125 C are missed, and the skew goal of 0.3 ns is met. The
-tables of this section, of the delay curves and of the delay model are those of the earlier
-design and were not remade.
-
-The figures below are from the CI run of commit 6d706fa on 2026-12-23, at the corners tt (1.80 V,
-27 C, VH 5.0 V), ss_cold (1.62 V, -40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay
-rows run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V.
-The last column says what each figure was simulated on. "Extracted core" means the core (the
-sinks, the VB divider, hsls_vmid, the mirror and the latch) from its extracted layout, with the
-pulse generator, the buffer and the sequencer from their schematics. The pulse current and the
-phase margin come from block benches on the schematics of the sinks and the mirror, with the
-extracted wire loads, and the core delay from the extracted core alone. The model's figures are
-described under Delay model.
+The figures below are from the clean-clone CI run of commit 10ab640 on 2026-12-23, at the corners tt (1.80 V, 27 C, VH 5.0 V), ss_cold (1.62 V,
+-40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay, core, buffer and short-pulse rows
+run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V. The
+last column says what each figure was simulated on. "Extracted core" means hsls_core (the sinks,
+the VB divider, hsls_vmid, the mirror, the latch and the buffer) from its extracted layout, with
+the pulse generator and the sequencer from their schematics. The pulse current and the phase margin
+come from block benches on the schematics of the sinks and the mirror, and the core and buffer
+delays from the extracted core alone. The model's figures are described under Delay model.
 
 .. list-table::
    :header-rows: 1
@@ -198,64 +187,88 @@ described under Delay model.
      - Unit
      - From
    * - Delay IN to OUT, rising, 1 pF
-     - 1.08
-     - 2.61
+     - 1.589
+     - 3.407
      - 6
      - ns
      - extracted core
    * - Delay IN to OUT, falling, 1 pF
-     - 1.66
-     - 3.66
+     - 1.65
+     - 3.508
      - 6
      - ns
      - extracted core
-   * - Skew, fall less rise delay
-     - 0.57
-     - 1.05
+   * - Skew, rise less fall delay
+     - 0.04459
+     - 0.1159
      - 1.5
      - ns
      - extracted core
    * - Core delay, pulse gate to latch node
-     - 0.44
-     - 1.11
+     - 0.4516
+     - 1.601
      - 1.8
      - ns
      - extracted core alone
+   * - Buffer delay, latch node to OUT
+     - 0.8377
+     - 1.49
+     - 1.5
+     - ns
+     - extracted core alone
+   * - OUT pulse width error, IN pulses of 1.5 ns and longer
+     - 0.1859
+     - 0.3785
+     - 0.5
+     - ns
+     - extracted core
    * - Settled pulse current over ten times IREF
-     - 0.965
-     - 1.090
+     - 0.966
+     - 1.09
      - 0.7 to 1.3
-     -
+     - 
      - schematic
    * - Energy from VH less load charge, tt, VSSH 0 V
-     -
-     - 39.0
+     - 
+     - 56.99
      - 60
      - uW/MHz
      - extracted core
    * - Static VH current, ff_hot, refresh paused
-     - 0.19
-     - 0.24
+     - 0.125
+     - 0.2388
      - 1
      - uA
      - extracted core
    * - Wilson loop phase margin
      - 84.3
-     - 85.4
+     - 85.44
      - at least 45
      - deg
      - schematic
-   * - Latch upsets, VSSH at 1 V/ns and 2 V/ns, 30 seeds at 1 V/ns
+   * - Latch hold, current out of one diode, 125 C
+     - 12.5
+     - 17.19
+     - at least 10
+     - uA
+     - extracted core
+   * - Model delay error against the whole circuit
+     - 2.242
+     - 3.098
+     - 10
+     - %
+     - model against extracted core
+   * - Latch upsets and OUT excursions, VSSH at 1 V/ns and 2 V/ns, 30 seeds at 1 V/ns
      -
      - 0
      - 0
      -
      - extracted core
-   * - Least latch margin while held, 1 V/ns, VH 4.5 to 5.5 V
-     - 4.45
-     - 5.39
+   * - OUT pulses that the latch did not make, IN pulses of 0.3 to 3 ns
      -
-     - V
+     - 0
+     - 0
+     -
      - extracted core
    * - Start-up errors, VH ramps of 10 ns and 10 us, 30 seeds
      -
@@ -269,21 +282,10 @@ described under Delay model.
      - 0
      -
      - extracted core
-   * - Model delay error against the whole circuit
-     - 1.03
-     - 2.29
-     - 10
-     - %
-     - model against extracted core
-   * - Jitter, RMS (estimate)
-     - 0.32
-     - 0.42
-     -
-     - ps
-     - model, from .noise
 
-The latch margin is the least difference between the latch node held high and the one held low
-while VSSH ramps, over the 30 seeds at tt and the three corners.
+The project's goals of 3.0 ns on both edges at ss_cold, 125 C, VSSH 0 V are missed (3.41 ns rising
+and 3.51 ns falling), and the skew goal of 0.3 ns is met. The sense trip that keeps a runt at the
+latch from reaching OUT costs about 0.25 ns an edge there.
 
 Delay curves
 ------------
@@ -332,9 +334,10 @@ at points that move one condition at a time: VDDL to 1.62, 1.80 and 1.98 V, VH t
 5.5 V, VSSH to 1.25 and 5 V, IREF to 8 and 12 uA, the load to 0.5 and 2 pF, and the temperature
 to -40, 27 and 125 C. The core deck's gates are driven with the level and rise time that the
 pulse generator gave at the same point, and the buffer's input with the latch node's own slope.
-The bench then simulates the whole circuit at the corner with VSSH at 0, 2.5 and 5 V and compares
+The bench also simulates the whole circuit at the corner, in one run beside the stage decks in
+which VSSH steps from 0 to 2.5 to 5 V with a fall and a rise measured at each level, and compares
 the two. The stages below are the model's at each corner's own temperature, VSSH 0 V and 1 pF,
-from the CI run of commit 6d706fa.
+from the clean-clone CI run of commit 10ab640 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -347,40 +350,40 @@ from the CI run of commit 6d706fa.
      - ff_hot, rise
      - ff_hot, fall
    * - Pulse generator, IN to the boosted gate
-     - 0.441
-     - 0.498
-     - 0.598
-     - 0.686
-     - 0.383
-     - 0.422
+     - 0.465
+     - 0.521
+     - 0.649
+     - 0.735
+     - 0.399
+     - 0.439
    * - Sink, gate to node D
-     - 0.173
-     - 0.173
-     - 0.272
-     - 0.271
-     - 0.139
-     - 0.139
+     - 0.181
+     - 0.181
+     - 0.295
+     - 0.295
+     - 0.142
+     - 0.142
    * - Latch flip, node D to the latch node
-     - 0.548
-     - 1.210
-     - 0.784
-     - 1.623
-     - 0.467
-     - 1.036
+     - 0.762
+     - 0.765
+     - 1.230
+     - 1.233
+     - 0.594
+     - 0.596
    * - Buffer, latch node to OUT
-     - 0.637
-     - 0.772
-     - 0.708
-     - 0.820
-     - 0.592
-     - 0.785
+     - 1.097
+     - 1.099
+     - 1.094
+     - 1.086
+     - 1.113
+     - 1.131
    * - Edge delay
-     - 1.799
-     - 2.654
-     - 2.362
-     - 3.401
-     - 1.580
-     - 2.383
+     - 2.506
+     - 2.567
+     - 3.269
+     - 3.349
+     - 2.248
+     - 2.307
 
 .. list-table::
    :header-rows: 1
@@ -394,67 +397,67 @@ from the CI run of commit 6d706fa.
      - Worst error (%)
    * - tt
      - 0
-     - 1.799
-     - 1.786
-     - 2.654
-     - 2.633
-     - 0.77
+     - 2.506
+     - 2.479
+     - 2.568
+     - 2.556
+     - 1.07
    * - tt
      - 2.5
-     - 1.585
-     - 1.577
-     - 2.275
-     - 2.274
-     - 0.48
+     - 2.189
+     - 2.166
+     - 2.251
+     - 2.227
+     - 1.08
    * - tt
      - 5
-     - 1.550
-     - 1.522
-     - 2.221
-     - 2.186
-     - 1.85
+     - 2.148
+     - 2.084
+     - 2.210
+     - 2.153
+     - 3.10
    * - ss_cold
      - 0
-     - 2.362
-     - 2.341
-     - 3.401
+     - 3.269
+     - 3.229
      - 3.349
-     - 1.55
+     - 3.334
+     - 1.23
    * - ss_cold
      - 2.5
-     - 1.889
-     - 1.889
-     - 2.660
-     - 2.670
-     - 0.39
+     - 2.502
+     - 2.560
+     - 2.583
+     - 2.636
+     - 2.24
    * - ss_cold
      - 5
-     - 1.857
-     - 1.816
-     - 2.604
-     - 2.547
-     - 2.28
+     - 2.462
+     - 2.446
+     - 2.542
+     - 2.536
+     - 0.63
    * - ff_hot
      - 0
-     - 1.580
-     - 1.574
-     - 2.383
-     - 2.371
-     - 0.48
+     - 2.248
+     - 2.234
+     - 2.307
+     - 2.303
+     - 0.62
    * - ff_hot
      - 2.5
-     - 1.453
-     - 1.449
-     - 2.165
-     - 2.161
-     - 0.30
+     - 2.083
+     - 2.060
+     - 2.142
+     - 2.119
+     - 1.14
    * - ff_hot
      - 5
-     - 1.415
-     - 1.401
-     - 2.109
-     - 2.091
-     - 1.03
+     - 2.039
+     - 1.988
+     - 2.098
+     - 2.052
+     - 2.58
 
 The jitter of each edge is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the estimate takes three switching nodes, finds each node's noise from
@@ -462,7 +465,7 @@ silent in a transient, so the estimate takes three switching nodes, finds each n
 IN held at half of VDDL, node D with the gate held at its boosted level and the pulse settled,
 and the buffer's first stage with its input held at half of VH), integrates it from 100 kHz to
 10 GHz, divides it by the node's slope at its crossing in the stage decks, and adds the three in
-quadrature. It gives 0.32 to 0.42 ps RMS over the three corners, far below any figure that the
+quadrature. It gives 0.24 to 0.33 ps RMS over the three corners, far below any figure that the
 specification bounds.
 
 The model runs two records too long for the transistors, both recorded with their command, date and
@@ -535,60 +538,67 @@ The stress bench ramps VSSH between 0 and 5 V at 2 V/ns with IN held high and lo
 just before and inside the ramps and the first edge after each falling ramp, and reads the
 voltage between every pair of terminals of every device of the IP. The ratings are those of the
 SkyWater SKY130 PDK documentation, Device Details, for the 5.0V/10.5V FETs, the 1.8V FETs and the
-MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. Figures are from the CI run of
-commit 6d706fa.
+MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. The rows run at ss_cold and
+ff_hot, each at -40 C and 125 C, because the thick-oxide figures peak at ff with VH at 5.5 V and
+the thin-oxide figure at ss_cold with VDDL at 1.62 V. Figures are from the clean-clone CI run of commit 10ab640 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
      - Rating
-     - tt
-     - ss_cold
-     - ff_hot
+     - ss_cold, -40 C
+     - ss_cold, 125 C
+     - ff_hot, -40 C
+     - ff_hot, 125 C
      - Unit
    * - g5v0d10v5 gate to source, drain or body
      - 5.5
-     - 5.218
      - 4.941
-     - 5.556
+     - 4.951
+     - 5.663
+     - 5.645
      - V
    * - drain-extended NMOS drain to source
      - 10.5
-     - 6.499
-     - 6.148
-     - 6.725
+     - 6.145
+     - 6.087
+     - 6.860
+     - 6.759
      - V
    * - g5v0d10v5 PMOS drain to source
      - 5.5
-     - 5.023
-     - 4.525
-     - 5.528
+     - 4.635
+     - 4.611
+     - 5.663
+     - 5.593
      - V
    * - 1.8 V FET pairs above VDDL
      - 50
-     - 120.8
-     - 152.7
-     - 104.7
+     - 159.5
+     - 109.4
+     - 141.2
+     - 113.0
      - mV
    * - MiM capacitor
      - 5.0
-     - 3.744
-     - 3.113
-     - 4.215
+     - 3.116
+     - 3.106
+     - 3.713
+     - 3.770
      - V
 
 The top of VH's range, 5.5 V above VSSH, equals the 5.5 V rating of the g5v0d10v5 devices. Every
 device across the whole floating supply then sits at its rating at rest, and any overshoot exceeds
 it, so the gate and PMOS drain rows cannot be met by a latch and buffer that swing the whole
-floating supply. The clean-clone run of commit 1215234 read 6.115 V (gate) and 5.774 V (PMOS
-drain) at ff_hot, on the window chains of the buffer's edge detectors, and 159.6 mV above VDDL on
-the thin-oxide pairs at ss_cold with breakpoints around every edge. The table is that of the
-earlier design. At ff_hot the latch node held high
-rises 56 mV above VH at the end of a falling ramp, and the buffer's nodes overshoot their rails by
-about 6 to 37 mV at their edges. The thin-oxide figure is the gate-drain overshoot of
-ordinary static gates of the pulse generator at their edge rates. These three rows stay open.
-The design notes give the attempts made on each.
+floating supply. At ff, -40 C both figures come from the reset window's last node, which the
+reset detector's gate kicks 0.16 V below VSSH on the first edge after the bench's operating point,
+where the latch starts with Q and QB both at 2.06 V. At 125 C both come from the window chains at
+the edges inside the ramps, whose middle nodes pass their rails by about 0.09 V. The inner nodes of
+the detector and level path stacks pass their rails by 0.1 to 0.2 V. The thin-oxide figure is the
+gate-drain overshoot of ordinary static gates of the pulse generator at their edge rates. These
+three rows stay open, marked out of reach with the records of their attempts, and the design
+notes give the attempts made on each.
 
 On a falling ramp the mirror's gate nodes rise above VH and the drain junctions of the diode PMOS
 conduct. That current is the emitter current of the deep n-well's parasitic PNP, and it peaks at
@@ -614,15 +624,18 @@ images about the same axis, with the replica diode and its return on the axis, a
 latch nodes and SN, RN run on routes of equal length. The latch p-well on VSSH is ringed by an n+
 ring at VH and a p+ ring at VSSH, which keep every p+ region on D or DX away from it, and a p+ ring
 at VSS surrounds the floating domain and, separately, the sinks and divider. A VSSH shield runs
-between each pair of the latch node and pull-down gate risers. The plot is made by
-scripts/layout_png.py (``make layout_png``).
+between each pair of the latch node and pull-down gate risers. In the buffer, the front node
+crosses the axis on the tracks next to the VSSH ring and the VH track, each sense inverter's hold
+stack abuts its pull-up, and the QB side's nmos row starts after a gap under that stack, so that
+the window chains' nmos and pmos stay aligned. The plot is made by scripts/layout_png.py
+(``make layout_png``).
 
-In signoff/hsls_core.toml the core has zero DRC errors and an LVS match, and the core bench,
-which drives the pulse gates through a 500 ohm source and loads the latch nodes with the buffer's
-first stage and its dummy, gives a delay of 0.44 to 1.11 ns from gate to latch node against a
-delay budget of 1.8 ns for the core (the same CI run). The whole-circuit benches in signoff/hsls.toml
-simulate the extracted core with the schematic netlists of the pulse generator, the buffer and the
-sequencer.
+In signoff/hsls_core.toml the core has zero DRC errors and an LVS match. The core bench drives
+the pulse gates through a 500 ohm source and loads OUT with 1 pF. It gives 0.45 to 1.60 ns from gate
+to latch node against a budget of 1.8 ns, and 0.84 to 1.49 ns from the latch node that is pulled up
+to OUT against a budget of 1.5 ns, each at -40 C and 125 C and at VSSH 0 and 5 V (the clean-clone CI run of commit 10ab640 on 2026-12-23). The
+whole-circuit benches in signoff/hsls.toml simulate the extracted core with the schematic netlists
+of the pulse generator and the sequencer.
 
 Crossings
 ---------

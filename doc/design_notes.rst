@@ -271,8 +271,10 @@ next to the front node. Swapping the reset stack back, tried again on a later si
 and the VH track, away from q_s and qb_n, and q_n is stretched so that the two sense outputs carry
 about the same wiring.
 
-The runt of finding 29 needed a sense trip above the point where the latch crosses. A hold PMOS on
-each sense output, gated by the buffered sense output, lifted the rising trip to about 0.72 of VH
+A runt at the latch, from set and reset pulses that overlap after a short IN pulse, fired the set
+detector through a sense trip near half of VH and gave an OUT pulse of up to 2 ns that the latch
+never made. The sense trip must sit above the point where the latch crosses. A hold PMOS on each
+sense output, gated by the buffered sense output, lifted the rising trip to about 0.72 of VH
 with a w=3.5 hold. A 1.5 ns low pulse at ss_cold, -40 C then flipped the latch for only 1.2 ns,
 QB peaked at 0.73 of VH, and OUT never moved (width error 1.47 ns). A w=2.5 hold, with a trip near
 0.63 of VH, passed that case but fired on runts at tt with VSSH 5 V (Q 0.45 V above QB at most).

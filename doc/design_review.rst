@@ -3,8 +3,9 @@ Design review
 
 The plan of hsls was reviewed before design work started, by reading it against the
 specification and working concrete cases through it by hand and with small operating-point
-runs. A second reading of the plan added the last four cases. The table keeps every fault that
-held, with the fix that the design carries and the bench or run that covers it.
+runs. A second reading of the plan added four cases, and reviews of the built design added the
+rows after them. The table keeps every fault that held, with the fix that the design carries and
+the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1

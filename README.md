@@ -33,59 +33,67 @@ script ([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its ext
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 1215234 with the system's Python first on PATH
-(2026-12-23, 8 cores, while a `make sim` ran beside it), at the corners tt, ss_cold and ff_hot,
-with the delay rows at -40 C and 125 C and at VSSH of 0 and 5 V. That run ended in SIGNOFF PASS
-for hsls_core and SIGNOFF FAIL for hsls, because of two faults of the run itself that the next
-commit mends: the out-of-reach records were given as text where the sign-off reads files, and
-with /usr/bin first on PATH the sequencer's reset test compiled with the distribution's older
-Icarus (sequencer_reset not measured). No full CI run was made after those fixes.
+Figures from `.ci/run` on a clean clone of commit 10ab640 with the system's Python first on PATH
+and an empty HOME (2026-12-23, 8 cores, nothing else running), at the corners tt, ss_cold and
+ff_hot. The delay, short-pulse and core rows run at -40 C and 125 C and at VSSH of 0 and 5 V, and
+the stress rows at ss_cold and ff_hot at both temperatures. The run ended in SIGNOFF PASS for
+hsls_core and SIGNOFF OPEN for hsls, with the three stress rows open and every planted fault
+caught (2 of 2 and 3 of 3).
 
 The whole-circuit benches simulate hsls_core, the whole floating domain from the sinks to the
 buffer, from its extracted layout, with the pulse generator and the sequencer from their
 schematic netlists. The sign-off labels every such row "on the schematic", because part of the
 circuit is a schematic; the table gives what each row ran on. The pulse and Wilson benches run on
-the schematics of the sinks and the mirror. The device stress, latch and goal rows are the
-project's own.
+the schematics of the sinks and the mirror. The device stress, latch, short-pulse and goal rows
+are the project's own.
 
 | Row | Limit | Worst | Where | Run on | Status |
 |---|---|---|---|---|---|
-| Delay, rising, 1 pF | at most 6 ns | 3.465 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
-| Delay, falling, 1 pF | at most 6 ns | 3.662 ns | ss_cold, 125 C, VSSH 0 V | extracted | met |
-| Missed or extra edges, 20 MHz | 0 | 0 | every corner | extracted | met |
-| Skew | at most 1.5 ns | 0.279 ns | ff_hot, 125 C, VSSH 5 V | extracted | met |
-| Core delay, gate to latch node | at most 1.8 ns | 1.58 ns | ss, -40 C, VSSH 0 V | extracted, core alone | met |
-| Buffer delay, latch node pulled up to OUT | at most 1.5 ns | 1.26 ns | ss, VSSH 0 V | extracted, core alone | met |
-| Latch upsets and OUT excursions at 1 V/ns | 0 | 0 | every corner | extracted | met |
-| The same, 30 seeds | 0 | 0 | every sample at tt | extracted | met |
-| Settled pulse current, lowest | at least 0.7 | 0.9617 | ss_cold, VSSH 5 V | schematic | met |
-| Settled pulse current, highest | at most 1.3 | 1.086 | ff_hot, VSSH 0 V | schematic | met |
-| Energy from VH less load charge | at most 60 uW/MHz | 47.04 uW/MHz | tt | extracted | met |
-| Static VH current, IN low | at most 1 uA | 0.181 uA | ff_hot, VSSH 5 V | extracted | met |
-| Static VH current, IN high | at most 1 uA | 0.220 uA | ff_hot, VSSH 5 V | extracted | met |
-| Start-up errors, 10 ns and 10 us ramps, 30 seeds | 0 | 0 | every corner and sample | extracted | met |
-| Function errors, whole circuit | 0 | 0 | every corner | extracted | met |
+| Delay, rising, 1 pF | at most 6 ns | 3.407 ns | ss_cold, 125 C, VSSH 0 V | extracted core | met |
+| Delay, falling, 1 pF | at most 6 ns | 3.508 ns | ss_cold, 125 C, VSSH 0 V | extracted core | met |
+| Missed or extra edges, 20 MHz | 0 | 0 | every corner | extracted core | met |
+| Skew | at most 1.5 ns | 0.1159 ns | tt, -40 C, VSSH 0 V | extracted core | met |
+| Core delay, gate to latch node | at most 1.8 ns | 1.601 ns | ss, -40 C, VSSH 0 V | extracted, core alone | met |
+| Buffer delay, latch node pulled up to OUT | at most 1.5 ns | 1.49 ns | ss, 125 C, VSSH 0 V | extracted, core alone | met |
+| Latch upsets and OUT excursions at 1 V/ns | 0 | 0 | every corner | extracted core | met |
+| The same, 30 seeds | 0 | 0 | every sample at tt | extracted core | met |
+| OUT pulses that the latch did not make, IN pulses of 0.3 to 3 ns | 0 | 0 | every corner | extracted core | met |
+| OUT pulse width against IN, IN pulses of 1.5 ns and longer | within 0.5 ns | 0.3785 ns | ss_cold, 125 C, VSSH 5 V | extracted core | met |
+| Settled pulse current, lowest | at least 0.7 | 0.966 | ss_cold, VSSH 5 V | schematic | met |
+| Settled pulse current, highest | at most 1.3 | 1.09 | ff_hot, VSSH 0 V | schematic | met |
+| Energy from VH less load charge | at most 60 uW/MHz | 56.99 uW/MHz | tt | extracted core | met |
+| Static VH current, IN low | at most 1 uA | 0.1509 uA | ff_hot, VSSH 5 V | extracted core | met |
+| Static VH current, IN high | at most 1 uA | 0.2388 uA | ff_hot, VSSH 5 V | extracted core | met |
+| Start-up errors, 10 ns ramp | 0 | 0 | every corner | extracted core | met |
+| Start-up errors, 10 ns ramp, 30 seeds | 0 | 0 | every sample at tt | extracted core | met |
+| Start-up errors, 10 us ramp | 0 | 0 | every corner | extracted core | met |
+| Start-up errors, 10 us ramp, 30 seeds | 0 | 0 | every sample at tt | extracted core | met |
+| Function errors, whole circuit | 0 | 0 | every corner | extracted core | met |
 | Wilson loop phase margin | at least 45 deg | 84.3 deg | ss_cold | schematic | met |
-| Latch hold, one diode | at least 10 uA | 12.5 uA | ss_cold, 125 C | extracted | met |
-| Latch flip, one diode | at most 38 uA | 31.25 uA | ff_hot, -40 C | extracted | met |
-| g5v0d10v5 gate to source, drain or body | at most 5.5 V | 6.115 V | ff_hot | extracted | out of reach, in signoff/pending |
-| Drain-extended NMOS drain to source | at most 10.5 V | 6.757 V | ff_hot | extracted | met |
-| g5v0d10v5 PMOS drain to source | at most 5.5 V | 5.774 V | ff_hot | extracted | out of reach, in signoff/pending |
-| Thin-oxide pairs above VDDL | at most 50 mV | 159.6 mV | ss_cold | extracted | out of reach, in signoff/pending |
-| MIM capacitor voltage | at most 5 V | 3.77 V | ff_hot | extracted | met |
-| Delay, rising and falling, stretch | at most 4 ns | 3.662 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
-| Latch upsets at 2 V/ns, stretch | 0 | 0 | every corner | extracted | met, printed |
-| Goal: delay, rising | at most 3.0 ns | 3.465 ns | ss_cold, 125 C, VSSH 0 V | extracted | missed, printed |
-| Goal: delay, falling | at most 3.0 ns | 3.662 ns | ss_cold, 125 C, VSSH 0 V | extracted | missed, printed |
-| Goal: skew | at most 0.3 ns | 0.197 ns | ss_cold, 125 C, VSSH 0 V | extracted | met, printed |
-| Model delay error against the whole circuit | at most 10% | 2.399% | ss_cold | model against extracted | met |
+| Latch hold, one diode | at least 10 uA | 12.5 uA | ss_cold, 125 C | extracted core | met |
+| Latch flip, one diode | at most 38 uA | 31.25 uA | ff_hot, -40 C | extracted core | met |
+| g5v0d10v5 gate to source, drain or body | at most 5.5 V | 5.663 V | ff_hot, -40 C | extracted core | out of reach, in signoff/pending |
+| Drain-extended NMOS drain to source | at most 10.5 V | 6.86 V | ff_hot, -40 C | extracted core | met |
+| g5v0d10v5 PMOS drain to source | at most 5.5 V | 5.663 V | ff_hot, -40 C | extracted core | out of reach, in signoff/pending |
+| Thin-oxide pairs above VDDL | at most 50 mV | 159.5 mV | ss_cold, -40 C | extracted core | out of reach, in signoff/pending |
+| MIM capacitor voltage | at most 5 V | 3.77 V | ff_hot, 125 C | extracted core | met |
+| Delay, rising, stretch | at most 4 ns | 3.407 ns | ss_cold, 125 C, VSSH 0 V | extracted core | met, printed |
+| Delay, falling, stretch | at most 4 ns | 3.508 ns | ss_cold, 125 C, VSSH 0 V | extracted core | met, printed |
+| Latch upsets at 2 V/ns, stretch | 0 | 0 | every corner | extracted core | met, printed |
+| Goal: delay, rising | at most 3.0 ns | 3.407 ns | ss_cold, 125 C, VSSH 0 V | extracted core | missed, printed |
+| Goal: delay, falling | at most 3.0 ns | 3.508 ns | ss_cold, 125 C, VSSH 0 V | extracted core | missed, printed |
+| Goal: skew | at most 0.3 ns | 0.1016 ns | ss_cold, 125 C, VSSH 0 V | extracted core | met, printed |
+| Model delay error against the whole circuit | at most 10% | 3.098% | tt | model against extracted core | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | RTL | met |
 | Sequencer routing violations, slack | 0, at least 0 ns | 0, hold 0.156 ns fast | OpenROAD | routed | met |
 
 The stress rows are out of reach: VH at the top of its range, 5.5 V above VSSH, equals the rating
-of the g5v0d10v5 devices, so any stage that swings the whole floating supply overshoots it. The
-figures also grew with the edge-triggered front end, whose window chains overshoot their rails by
-0.3 to 0.6 V (design notes, Window chains of the edge detectors), which is not yet mended.
+of the g5v0d10v5 devices, so any stage that swings the whole floating supply overshoots it. With
+the front end's nodes driven in proportion to their loads, the worst figures at ff are 5.66 V, on
+the reset window's last node at the first edge after the bench's operating point, and the front
+end's nodes pass their rails by at most about 0.2 V (design notes, Front end sized to its loads).
+The 3.0 ns goals are missed because the sense trip that rejects runts at the latch costs about
+0.25 ns an edge at ss_cold, 125 C.
 
 The orders of power-up that the datasheet rules out are printed as the project's own stretch rows.
 With EN high through the VH ramp and CLK running, OUT was low with IN low at the end of every run,
@@ -149,31 +157,35 @@ first on PATH. It installs python3-venv with apt where the venv module is missin
 
 ## Benches
 
-The clean-clone run of commit 1215234 took 34 minutes 15 seconds in all, over the 30-minute aim:
-22 minutes 4 seconds for the whole circuit's specification and 11 minutes 29 seconds for its
-three planted faults, with a `make sim` of 6 minutes running beside it on the same cores. The
-stress bench now puts breakpoints every 10 ps around each edge and takes about 5 minutes a corner
-in place of 30 s, and the latch bench adds four runs. The table below is the earlier run of
-commit 6d706fa and was not remade: each bench's number of runs, the sum of their wall times while
-up to eight ran side by side, and the longest single run.
+The clean-clone run of commit 10ab640 took 23 minutes 58 seconds in all on 8 cores: about a minute
+for the build, the tests and hsls_core's configuration, 18 minutes 9 seconds for the whole
+circuit's specification and 4 minutes 48 seconds for its three planted faults, nearly all of it the
+model fault, whose bench runs its whole-circuit deck beside its stage decks. The table gives each
+bench's number of runs, the sum of their wall times while up to eight ran side by side, and the
+longest single run. The stress bench puts breakpoints every 10 ps around each edge and ramp corner
+and is the longest single run.
 
 | Bench | Runs | Sum of runs (s) | Longest run (s) |
 |---|---|---|---|
-| delay | 12 | 419 | 60 |
-| early_ns | 3 | 187 | 67 |
-| early_us | 3 | 498 | 178 |
-| energy | 1 | 43 | 43 |
-| function | 3 | 566 | 195 |
-| model | 3 | 713 | 242 |
-| pulse | 6 | 37 | 6 |
-| seq_flow | 1 | 62 | 62 |
-| seq_reset | 1 | 5 | 5 |
+| delay | 12 | 538 | 66 |
+| early_ns | 3 | 129 | 52 |
+| early_ns_stopped | 3 | 65 | 25 |
+| early_us | 3 | 250 | 86 |
+| early_us_stopped | 3 | 71 | 26 |
+| energy | 1 | 56 | 56 |
+| function | 3 | 850 | 294 |
+| latch | 3 | 80 | 27 |
+| model | 3 | 601 | 213 |
+| pulse | 6 | 52 | 9 |
+| seq_flow | 1 | 95 | 95 |
+| seq_reset | 1 | 8 | 8 |
 | seq_tb | 1 | under 1 | under 1 |
-| slew | 33 | 571 | 22 |
-| slew2 | 3 | 47 | 16 |
-| startup_ns | 33 | 701 | 25 |
-| startup_us | 33 | 949 | 32 |
-| static | 2 | 13 | 7 |
-| stress | 3 | 90 | 31 |
-| wilson | 3 | 2 | 1 |
-| core, in signoff/hsls_core.toml | 6 | 27 | 5 |
+| short_pulse | 12 | 1047 | 100 |
+| slew | 33 | 1176 | 49 |
+| slew2 | 3 | 113 | 43 |
+| startup_ns | 33 | 884 | 32 |
+| startup_us | 33 | 1305 | 50 |
+| static | 2 | 21 | 11 |
+| stress | 4 | 1260 | 319 |
+| wilson | 3 | 1 | under 1 |
+| core, in signoff/hsls_core.toml | 12 | 102 | 11 |
