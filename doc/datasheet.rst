@@ -290,10 +290,11 @@ latch from reaching OUT costs about 0.25 ns an edge there.
 Delay curves
 ------------
 
-The curves are made by ``make curves`` on commit 153a510: the delay bench at tt, ss_cold and
-ff_hot, with VSSH from 0 to 5 V and the temperature at -40, 27 and 125 C (each corner at its own
-VDDL and VH), and with the load from 0.25 to 4 pF at each corner's own temperature. The core is
-simulated from its extracted layout. scripts/delay_curves.py draws them from the sweeps.
+The curves are made by ``make curves`` on commit 06d0a65, whose circuits are those of the CI run
+of 10ab640: the delay bench at tt, ss_cold and ff_hot, with VSSH from 0 to 5 V and the temperature
+at -40, 27 and 125 C (each corner at its own VDDL and VH), and with the load from 0.25 to 4 pF at
+each corner's own temperature. The core is simulated from its extracted layout.
+scripts/delay_curves.py draws them from the sweeps.
 
 .. image:: delay_vs_vssh_temp.png
 
@@ -301,8 +302,9 @@ simulated from its extracted layout. scripts/delay_curves.py draws them from the
 
 The delay is longest with VSSH at 0 V at every corner and temperature. Below about 1.25 V the
 cascode gate VB, half of VSSH + VH, leaves the pulse transistor in triode, and the surge that
-discharges node D is weaker. Above that the delay falls only slowly with VSSH. At 4 pF the falling
-delay at ss_cold, -40 C, is 4.04 ns. Each picofarad above 1 pF adds 0.13 to 0.25 ns.
+discharges node D is weaker. Above that the delay falls only slowly with VSSH (at ss_cold, 125 C
+from 3.41 and 3.51 ns at 0 V to 2.92 and 3.02 ns at 5 V). At 4 pF the falling delay at ss_cold,
+-40 C, is 3.83 ns. Each picofarad above 1 pF adds 0.14 to 0.19 ns.
 
 Delay model
 -----------
@@ -470,10 +472,10 @@ specification bounds.
 
 The model runs two records too long for the transistors, both recorded with their command, date and
 commit in Long records of the delay model. Over 1 to 99% PWM on a 100 kHz carrier, with VSSH at 0 V
-for the rising edge and 5 V for the falling one, OUT stays high 0.24 to 0.53 ns longer than IN at
-every duty, 0.002 to 0.005% of the period. Over 100000 mismatch draws at tt, whose stage spreads
-come from 30 seeded samples of the stage decks, the rising delay has a sigma of 10 ps and the
-falling delay 38 ps, and the worst draw is 2.82 ns, against 6 ns.
+for the rising edge and 5 V for the falling one, OUT is high 0.15 to 0.73 ns shorter than IN at
+every duty, 0.0015 to 0.0073% of the period. Over 100000 mismatch draws at tt, whose stage spreads
+come from 30 seeded samples of the stage decks, the rising delay has a sigma of 36 ps and the
+falling delay 26 ps, and the worst draw is 2.68 ns, against 6 ns.
 
 .. image:: model_records.png
 
@@ -721,6 +723,17 @@ threatens the held state was 0.60 V at ss_hot, 0.60 to 0.74 V at 1 V/ns, 0.70 to
      - 0
      - 0 of 4
      - 0.981, 1.116
+
+On commit 06d0a65, whose circuits and benches are those of the CI run of 10ab640, ``make slew50``
+ran the slew bench with the VSSH ramps at 50 V/ns (``--at rate=50``) once at tt, ss_cold and
+ff_hot and in 30 mismatch seeds at tt. Each IN edge leads the middle of its ramp by 1 ns, so its
+SETG or RSTG pulse is on at the core while VSSH moves. Every corner counted 0 upsets and 0
+excursions of OUT in a held interval, 4 of 4 pulses inside a ramp and 0 edges that OUT failed to
+follow, with a peak drive of 1.311, 1.384 and 1.210 V on the diode that threatens the held state.
+The nominal run and 28 of the 30 seeds counted the same, with a diode drive of 1.306 to 1.313 V.
+Seeds 7 and 19 did not finish: each stalled in ngspice's time step with gear integration, and
+they were stopped after 11 and 10 minutes against 30 to 55 s for the others, so they stand
+unmeasured.
 
 Changes from the original design
 --------------------------------

@@ -371,6 +371,14 @@ of its ramp by 1 ns, and the measure counts an edge as at a ramp when its own SE
 overlaps the ramp. A VSSH step of a few millivolts from the supply current of a fast edge then
 read as a ramp at 50 V/ns, so a ramp must also move VSSH by more than 1 V.
 
+Stalled seeds at 50 V/ns
+------------------------
+
+At 50 V/ns, in 30 mismatch seeds at tt, two seeds stalled in ngspice's time step with gear
+integration (seeds 12 and 30 on the front end as first drawn, seeds 7 and 19 on the built one) and
+ran for 10 minutes and more against 30 to 55 s for the others. They were stopped and stand
+unmeasured in the record. A smaller maximum step and other solver options were not tried.
+
 Bench time
 ----------
 

@@ -2,8 +2,8 @@ Long records of the delay model
 ===============================
 
 Two records are too long for the transistors and are run on the delay model (model/hsls_model.py,
-described in the datasheet under Delay model). Both were run on 2026-12-23 from 09:08 to 09:13 UTC
-on commit 8df4d13, with a clean tree, by
+described in the datasheet under Delay model). Both were run on 2026-12-24 from 00:14 to 00:23 UTC
+on commit 06d0a65, whose circuits and benches are those of the clean-clone CI run of 10ab640, by
 
 ::
 
@@ -12,7 +12,8 @@ on commit 8df4d13, with a clean tree, by
 which runs ``make model`` (the model bench at tt, ss_cold and ff_hot through ``signoff sim``, into
 build/records/model), then model/records.py for each record. The model's parameters are those
 that the bench fitted in that run at each corner. In the same run the model agreed with the whole
-circuit within 1.85% at tt, 2.29% at ss_cold and 1.03% at ff_hot, at VSSH 0, 2.5 and 5 V.
+circuit within 3.10% at tt, 2.24% at ss_cold and 2.58% at ff_hot, at VSSH 0, 2.5 and 5 V in one
+whole-circuit run that steps VSSH through the three levels.
 doc/model_records.png is drawn from the two records by scripts/record_plots.py.
 
 .. image:: model_records.png
@@ -35,35 +36,36 @@ own temperature and at 125 C, at its own VDDL and VH.
      - DCD (% of the period)
    * - tt
      - -40
-     - 0.423
-     - 0.0042
+     - -0.314
+     - -0.0031
    * - tt
      - 27
-     - 0.422
-     - 0.0042
+     - -0.296
+     - -0.0030
    * - tt
      - 125
-     - 0.421
-     - 0.0042
+     - -0.270
+     - -0.0027
    * - ss_cold
      - -40
-     - 0.242
-     - 0.0024
+     - -0.727
+     - -0.0073
    * - ss_cold
      - 125
-     - 0.235
-     - 0.0023
+     - -0.550
+     - -0.0055
    * - ff_hot
      - -40
-     - 0.480
-     - 0.0048
+     - -0.160
+     - -0.0016
    * - ff_hot
      - 125
-     - 0.528
-     - 0.0053
+     - -0.150
+     - -0.0015
 
-OUT is high for longer than IN by the amounts in the table, and the distortion is the same at
-every duty to within 1e-14%, because the model's delays do not depend on the time since the last
+The rising delay at VSSH 0 V is longer than the falling delay at VSSH 5 V at every corner, so OUT
+is high for shorter than IN by the amounts in the table, 0.15 to 0.73 ns. The distortion is the same
+at every duty to within 2e-14%, because the model's delays do not depend on the time since the last
 edge. At 1% and 99% the shorter phase lasts 100 ns. The model takes 20 ns as the least time
 between edges, for a 5 ns pulse, its 1.5 ns replica and the recovery of node D (the delay bench
 runs edges 25 ns apart on the transistors), so no point of the record fell outside the model's
@@ -87,17 +89,17 @@ The record draws 100000 sets of deviations from a normal distribution with that 
      - Sigma, rising edge (%)
      - Sigma, falling edge (%)
    * - Pulse generator
-     - 0.87
-     - 2.47
+     - 0.85
+     - 1.56
    * - Sink, gate to node D
-     - 0.48
-     - 0.64
-   * - Latch flip, node D to the latch node
-     - 1.39
-     - 2.67
-   * - Buffer
-     - 0.57
+     - 0.77
      - 0.49
+   * - Latch flip, node D to the latch node
+     - 3.82
+     - 2.53
+   * - Buffer
+     - 0.65
+     - 0.64
 
 .. list-table::
    :header-rows: 1
@@ -109,24 +111,25 @@ The record draws 100000 sets of deviations from a normal distribution with that 
      - Worst of 100000 (ns)
      - Over the limit
    * - Rising delay
-     - 1.799
-     - 1.799
-     - 10.2
-     - 1.841
+     - 2.506
+     - 2.506
+     - 36.2
+     - 2.666
      - 0 (6 ns)
    * - Falling delay
-     - 2.654
-     - 2.653
-     - 38.0
-     - 2.822
+     - 2.568
+     - 2.568
+     - 25.9
+     - 2.677
      - 0 (6 ns)
    * - Skew
-     - 0.854
-     - 0.854
+     - 0.062
+     - 0.065
      - 38.2
-     - 1.019
+     - 0.232
      - 0 (1.5 ns)
 
-The falling edge spreads almost four times as much as the rising one, in its pulse generator and
-latch flip stages. No draw came near a limit, and the record has no failure. With 30 samples each
-stage's sigma is known to within about 13% (one sigma of the estimate).
+With the edge-triggered front end both edges take the latch node that is pulled up, and the rising
+edge now spreads more than the falling one, mostly in its latch flip stage. No draw came near a
+limit, and the record has no failure. With 30 samples each stage's sigma is known to within about
+13% (one sigma of the estimate).
