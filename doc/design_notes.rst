@@ -339,14 +339,21 @@ ff, -40 C and 125 C:
      - 1.461 / 1.522
      - 5.675 / 5.661
      - 5.634 / 5.612
-   * - stage 2 at 7 um, stage 3 pmos 22.5 um, output nmos 24 um, set window middle stage wider (built)
+   * - stage 2 at 7 um, stage 3 pmos 22.5 um, output nmos 24 um, set window middle stage wider
      - 1.484 / 1.494
      - 5.645 / 5.638
      - 5.601 / 5.590
+   * - reset window's last nmos at 2 um and middle stage wider (built)
+     - 1.484 / 1.490
+     - 5.645 / 5.638
+     - 5.601 / 5.589
 
-The built sizing is the one with the lowest stress among those that meet the buffer delay row and
-both short-pulse rows. On the whole circuit at ss_cold, 125 C, VSSH 0 V it gives 3.41 ns rising and
-3.51 ns falling, against the 3.0 ns goal. The review's trial of a front end two to three times wider
+The last change holds the reset window's last node, which the reset detector's gate kicked 0.35 V
+below VSSH in the stress bench on the first edge after its operating point (5.846 V at ff_hot,
+125 C, 5.817 V at -40 C); the stress bench then read 5.645 and 5.663 V. The built sizing is the one
+with the lowest stress among those that meet the buffer delay row and both short-pulse rows. On the
+whole circuit at ss_cold, 125 C, VSSH 0 V it gives 3.41 ns rising and 3.51 ns falling in the CI run
+of commit 10ab640, against the 3.0 ns goal. The review's trial of a front end two to three times wider
 reached 2.94 to 3.06 ns with a sense trip near half of VH and 5.71 to 5.82 V of gate stress. The
 raised trip that rejects runts costs about 0.25 ns of sense delay on each edge at ss_cold, 125 C,
 because Q and QB move at about 3 V/ns there, so the goal rows stay missed and printed.
@@ -375,7 +382,7 @@ Stalled seeds at 50 V/ns
 ------------------------
 
 At 50 V/ns, in 30 mismatch seeds at tt, two seeds stalled in ngspice's time step with gear
-integration (seeds 12 and 30 on the front end as first drawn, seeds 7 and 19 on the built one) and
+integration (seeds 12 and 30 on the front end of commit f92a236, seeds 7 and 19 on the built one) and
 ran for 10 minutes and more against 30 to 55 s for the others. They were stopped and stand
 unmeasured in the record. A smaller maximum step and other solver options were not tried.
 
