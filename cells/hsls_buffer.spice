@@ -4,7 +4,8 @@
 * while the other latch node is still high, its sense output enables a hold stack that lifts the
 * trip to about 0.68 of VH, so a runt of overlapping set and reset pulses, which stops near 0.6 of
 * VH beside the other node, fires no detector. Once the other node has fallen the trip drops to
-* about 0.46 of VH, so a flip that a short pulse ends early still reaches OUT.
+* about 0.46 of VH, so a flip that a short pulse ends early still reaches OUT. The tie holds the
+* stack's inner node at VH while the node's own sense output is low, where it floated 0.27 V above VH.
 Xsense_p_q q_n Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xsense_n_q q_n Q VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xsense_hold_q q_n q_s hold_q VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -23,7 +24,8 @@ Xq_n q_s q_n VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.
 * edge windows, three inverters each
 * every node is driven in proportion to its load: the middle nodes carry the next stage's wider
 * gates, and the last stage is sized for the detector's gate, so no node is left weak beside a
-* strong edge. The first reset stage matches q_s, because it also drives the QB hold gate.
+* strong edge. The first reset stage is the stronger, because it also drives the QB hold gate, and
+* the last reset stage's 2 um nmos holds its node against the reset detector's 5 um gate.
 Xset_delay_p1 set_1 q_s VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xset_delay_n1 set_1 q_s VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xset_delay_p2 set_2 set_1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -41,7 +43,8 @@ Xreset_delay_n3 reset_end reset_2 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0
 * Q rising pulls it low and QB rising pulls it high, each until its window closes. In the set stack
 * q_s sits next to the front node, so the inner node is already at the rail when it arrives. In the
 * reset stack the window gate sits there instead: at ff QB falls ahead of Q's sense, and qb_n rising
-* through a 4 um gate next to the front node kicked it 0.5 V above VH while only the keeper held it.
+* through the detector's wide gate next to the front node kicked it 0.5 V above VH while only the
+* keeper held it.
 Xset_top front q_s set_mid VSSH sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xset_bottom set_mid set_end VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xreset_top front reset_end reset_mid VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -339,7 +339,7 @@ ff, -40 C and 125 C:
      - 1.461 / 1.522
      - 5.675 / 5.661
      - 5.634 / 5.612
-   * - stage 2 at 7 um, stage 3 pmos 22.5 um, output nmos 24 um, set window middle stage wider
+   * - stage 3 pmos 22.5 um, output nmos 24 um, set window middle stage wider
      - 1.484 / 1.494
      - 5.645 / 5.638
      - 5.601 / 5.590
