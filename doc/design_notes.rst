@@ -283,7 +283,9 @@ sense output sits in series with it, so the trip is about 0.68 of VH while the l
 and about 0.46 of VH once the other node has fallen. The series node floated 0.27 V above VH in
 the state where its own node is high and put 5.772 V across the hold PMOS at ff_hot. A w=0.42 tie
 gated by the node's own sense output holds it at VH in that state. The enable is two fingers, so
-that the tie abuts its outer strip, and the two outer strips join on the track that q_n gave up.
+that the tie abuts its outer strip. The first layout joined only the inner of those two strips to
+the hold PMOS, because the generator leaves the outer strips of a two-finger device apart, and LVS
+found the two fingers on separate nets; they now join on the track that q_n gave up.
 
 The wider sense and detector devices pushed the right-hand rows of the buffer to the edge of the
 latch p-well. The nmos row on the QB side starts after a gap as wide as one device of the hold

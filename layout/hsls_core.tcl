@@ -406,9 +406,10 @@ proc buffer {} {
     devices p 1.68 14.4 0.3 {sense_p_q 3.5 0.5 1 sense_hold_q 5 0.5 1 sense_enable_q 2.5 0.5 2 sense_tie_q 0.42 0.5 1 q_p 4.5 0.5 1 level_p2 1 0.5 1 level_p1 1 0.5 1 \
         keep_p 0.42 4 1 set_delay_p1 0.42 0.5 1 set_delay_p2 1.5 0.5 1 set_delay_p3 2 0.5 1}
     set ::mx 1
-    # the rest of the nmos row starts after a gap as wide as one device of the QB hold stack above it,
-    # so the window chain's nmos and pmos keep the offset that its tracks are laid out for
-    set gap [expr {[width pfet_g5v0d10v5 5 0.5 1] + [width pfet_g5v0d10v5 2.5 0.5 2] - [width pfet_g5v0d10v5 5 0.5 1] + [width pfet_g5v0d10v5 0.42 0.5 1] - 0.4}]
+    # the rest of the nmos row starts after a gap about as wide as the QB enable and tie above it, so the
+    # window chain's nmos and pmos keep the offset that its tracks are laid out for; 0.4 um less keeps the
+    # row's end inside the latch p-well
+    set gap [expr {[width pfet_g5v0d10v5 2.5 0.5 2] + [width pfet_g5v0d10v5 0.42 0.5 1] - 0.4}]
     set x [devices n 1.86 3.3 0.35 {sense_n_qb 2.2 0.5 1}]
     devices n [expr {$x + 0.35 + $gap}] 3.3 0.35 {reset_delay_n1 0.84 0.5 1 reset_delay_n2 0.5 0.5 1 \
         reset_delay_n3 2 0.5 1 n2 4 0.5 2 n3 4 0.5 2 n4_1 4 0.5 3 n4_2 4 0.5 3}
