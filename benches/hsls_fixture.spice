@@ -1,3 +1,6 @@
+* deglitch mode, off unless a run sets dgl to 1
+.param dgl=0
+
 .subckt hsls_fixture VDDL VSSH VH IN_SOURCE EN_SOURCE CLK_SOURCE IN EN CLK OUT cload=1p
 * input drivers from the low-side logic
 Xin IN_SOURCE 0 0 VDDL VDDL IN sky130_fd_sc_hd__buf_2
@@ -7,7 +10,10 @@ Xclk CLK_SOURCE 0 0 VDDL VDDL CLK sky130_fd_sc_hd__buf_2
 * reference current drawn out of the pin
 Iref IREF 0 10u
 
-Xdut VDDL 0 VSSH VH IN EN CLK IREF OUT hsls
+* deglitch mode pin at dgl times VDDL
+Edgl DGL 0 VDDL 0 {dgl}
+
+Xdut VDDL 0 VSSH VH IN DGL EN CLK IREF OUT hsls
 
 * pre-driver load
 Cload OUT VSSH {cload}

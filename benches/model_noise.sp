@@ -10,7 +10,7 @@ Vvh vh vssh {vh}
 * pulse generator with IN held at half of VDDL, where its input inverter switches
 Vin in 0 dc {vdd/2} ac 1
 Iref_generator iref_generator 0 {iref}
-Xpulse vddl 0 in 0 0 iref_generator setg_generator rstg_generator repg_generator hsls_pulsegen
+Xpulse vddl 0 in 0 0 0 iref_generator setg_generator rstg_generator repg_generator hsls_pulsegen
 Csetg_generator setg_generator 0 5f
 Crstg_generator rstg_generator 0 5f
 Crepg_generator repg_generator 0 5f

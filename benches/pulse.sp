@@ -19,7 +19,7 @@ Iref pb 0 10u
 * a set pulse at 10 ns and a reset pulse at 40 ns
 Vin in_source 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0)
 Xin in_source 0 0 vddl vddl in sky130_fd_sc_hd__buf_2
-Xpulse vddl 0 in 0 0 pb setg rstg repg hsls_pulsegen
+Xpulse vddl 0 in 0 0 0 pb setg rstg repg hsls_pulsegen
 
 * sinks, the current at D read in series with each drain
 Xbias vh 0 vb hsls_vbias

@@ -2,9 +2,9 @@
 .include hsls_core.spice
 .include ../build/rtl/hsls_seq.spice
 
-.subckt hsls VDDL VSS VSSH VH IN EN CLK IREF OUT
+.subckt hsls VDDL VSS VSSH VH IN DGL EN CLK IREF OUT
 Xseq VDDL VSS CLK EN RFS INIT hsls_seq
-Xpulse VDDL VSS IN RFS INIT IREF SETG RSTG REPG hsls_pulsegen
+Xpulse VDDL VSS IN DGL RFS INIT IREF SETG RSTG REPG hsls_pulsegen
 Xcore VDDL VSS VH VSSH IREF SETG RSTG REPG Q QB OUT hsls_core
 
 * pulse gate wires

@@ -1,12 +1,68 @@
-.subckt hsls_pulsegen VDDL VSS IN RFS INIT PB SETG RSTG REPG
+.subckt hsls_pulsegen VDDL VSS IN DGL RFS INIT PB SETG RSTG REPG
 
 * reference diode
 * w=4 l=2 as in the sink and delay sources, so PB copies IREF at unity
 Xref_diode PB PB VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* deglitch mode
+* 0.5/1, the cell's smallest inverter, as DGL is a static mode pin and glitch_b is the only load that the
+* filter adds to IN
+Xinv_dgl_n dgl_b DGL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_dgl_p dgl_b DGL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_glitch_b_n glitch_b IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_glitch_b_p glitch_b IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_glitch_n glitch glitch_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_glitch_p glitch glitch_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* high width delay
+* The source is never switched off in this mode, and the reset device sinks its 10 uA while IN is low. A
+* source switched at its drain dumped its drain charge into the plate, which spread the width over the
+* corners about twice as far.
+Xdelay_high_source source_high PB VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdelay_high_enable ramp_high dgl_b source_high VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um empties the plate within 50 ps, so a train of glitches cannot add up
+Xdelay_high_n ramp_high glitch_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay_high_off ramp_high dgl_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 10 uA into this plate and its devices reaches the sense trip in about 1.5 ns, so pulses shorter than
+* 1.3 to 1.7 ns over the corners are rejected
+Xdelay_high_cap ramp_high VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+Xinv_high_b_n high_b ramp_high VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_high_b_p high_b ramp_high VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv_high_n high high_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_high_p high high_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low width delay
+Xdelay_low_source source_low PB VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdelay_low_enable ramp_low dgl_b source_low VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay_low_n ramp_low glitch VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay_low_off ramp_low dgl_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* smaller than the high plate, because the core lengthens a high pulse by about 0.2 ns more than a low one
+Xdelay_low_cap ramp_low VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+Xinv_low_b_n low_b ramp_low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_low_b_p low_b ramp_low VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* filtered input
+* Each side has three inverters and a latch device between IN and held_b, so the two paths match. The set
+* and clear devices are sized to overpower the 0.42/1 keeper at any corner.
+Xset_held held_b high VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclear_held held_b low_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv_held_n held held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinv_held_p held held_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkeep_held_n held_b held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xkeep_held_p held_b held VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinv_filtered_n filtered held_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_filtered_p filtered held_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input selection
+* a pass gate costs less delay than a gate; at 2/4 it adds as much load on IN as it saves in resistance
+Xpass_in_n in_sel dgl_b IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpass_in_p in_sel DGL IN VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpass_filtered_n in_sel DGL filtered VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpass_filtered_p in_sel dgl_b filtered VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * input inverters
-Xinv_in_n in_b IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xinv_in_p in_b IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xinv_in_n in_b in_sel VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xinv_in_p in_b in_sel VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xinv_rfs_n rfs_b RFS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xinv_rfs_p rfs_b RFS VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_init_n init_b INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -24,8 +80,8 @@ Xinv_early_rise_p early_rise ramp_rise VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0
 
 * fall delay
 Xdelay_fall_source source_fall PB VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdelay_fall_p ramp_fall IN source_fall VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdelay_fall_n ramp_fall IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay_fall_p ramp_fall in_sel source_fall VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay_fall_n ramp_fall in_sel VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdelay_fall_cap ramp_fall VSS sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 Xinv_early_fall_n early_fall ramp_fall VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv_early_fall_p early_fall ramp_fall VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,9 +114,9 @@ Xnor_strobe_set_p1 strobe_set_p1 INIT VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.
 Xnor_strobe_set_n2 strobe_set strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_strobe_set_n1 strobe_set INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_strobe_set_keep1 VSS init_b strobe_set_p1 VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xnand_reset_ok_n2 strobe_reset_ok IN reset_ok_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand_reset_ok_n2 strobe_reset_ok in_sel reset_ok_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_reset_ok_n1 reset_ok_n1 init_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_reset_ok_p2 strobe_reset_ok IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand_reset_ok_p2 strobe_reset_ok in_sel VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_reset_ok_p1 strobe_reset_ok init_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_reset_ok_keep1 VDDL INIT reset_ok_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * set_b ends a start-up reset strobe as soon as IN rises, so the newer edge wins
@@ -89,16 +145,16 @@ Xnor_set_window_n1 set_window_b strobe_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.5
 Xnor_set_window_keep1 set_window_p1 strobe_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xinv_set_window_n set_window set_window_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xinv_set_window_p set_window set_window_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_set_n2 set_b IN set_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand_set_n2 set_b in_sel set_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_set_n1 set_n1 set_window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnand_set_p2 set_b IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand_set_p2 set_b in_sel VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_set_p1 set_b set_window VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnand_set_keep1 VDDL set_window_b set_n1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * reset request
-Xnor_fall_p2 fall_pulse IN fall_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnor_fall_p2 fall_pulse in_sel fall_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnor_fall_p1 fall_p1 fall_done VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnor_fall_n2 fall_pulse IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xnor_fall_n2 fall_pulse in_sel VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_fall_n1 fall_pulse fall_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnor_fall_keep1 VSS early_fall fall_p1 VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xnor_reset_p2 reset_b fall_pulse reset_p1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
