@@ -459,6 +459,90 @@ def pulse_figures(table, vdd, vh):
             "in_pulses": len(in_pulses)}
 
 
+def pulse_outcome(out_edges, begin, stop, sense):
+    """The OUT pulse width that an IN pulse made before stop, 0.0 where OUT did not move, or None where
+    OUT moved in any other way."""
+    found = [edge for edge in out_edges if begin <= edge[0] < stop]
+    if not found:
+        return 0.0
+    if len(found) == 2 and found[0][1] == sense and found[1][1] == -sense:
+        return found[1][0] - found[0][0]
+    return None
+
+
+def refresh_checks(times, table, out, vh, vdd, in_edges, glitches):
+    """Refresh strobes (RFS rising with INIT low) judged, and those after which OUT left the rail of
+    the level that IN holds, from SETTLE after the strobe until the next edge of IN."""
+    strobes = gate_pulses(times, table["rfs"], vdd)
+    refreshes = [begin for begin, _ in strobes if level_at(times, table["init"], begin + 0.2e-9) < vdd / 2]
+    if not refreshes:
+        raise MeasureError("no refresh strobe in the record")
+    covered = [begin for begin in refreshes if any(begin <= pulse[0] <= begin + SETTLE for pulse in glitches)]
+    if not covered:
+        raise MeasureError("no IN pulse lies over a refresh strobe")
+    wrong = 0
+    for begin in refreshes:
+        check = begin + SETTLE
+        end = next((moment for moment, _ in in_edges if moment > check), times[-1])
+        if end <= check:
+            raise MeasureError("IN moves before OUT could settle after a refresh strobe")
+        level = level_at(times, table["in"], check) > vdd / 2
+        wrong += bool(excursions(times, out, vh, check, end, level))
+    return len(covered), wrong
+
+
+def deglitch_pulses(table, vdd, vh):
+    """Each IN pulse of the deglitch bench as (width, sense, outcome), narrowest first, with the
+    outcome of pulse_outcome, and the pulses that are glitches over a strobe.
+
+    IN pulses that start within SETTLE after a strobe are the glitches over it and are judged by the
+    refresh check only. Each other pulse is judged by the OUT edges up to the next IN edge."""
+    times, _, in_edges, out_edges = signals(table, vdd, vh)
+    if not in_edges:
+        raise MeasureError("IN has no edge in the record")
+    strobes = [begin for begin, _ in gate_pulses(times, table["rfs"], vdd)]
+    in_pulses = [pulse for pulse in pulses(in_edges) if pulse[1] > pulse[0]]
+    glitches = [pulse for pulse in in_pulses if any(begin <= pulse[0] <= begin + SETTLE for begin in strobes)]
+    judged = []
+    for begin, end, sense in in_pulses:
+        if (begin, end, sense) in glitches:
+            continue
+        stop = next((moment for moment, _ in in_edges if moment > end), times[-1])
+        outcome = pulse_outcome(out_edges, begin, stop, sense)
+        judged.append((end - begin, sense, outcome))
+        shown = "none" if outcome == 0.0 else "garbled" if outcome is None else f"{outcome * 1e9:.2f} ns"
+        print(f"IN {'high' if sense > 0 else 'low'} {(end - begin) * 1e9:.2f} ns at {begin * 1e9:.1f} ns: "
+              f"OUT pulse {shown}", file=sys.stderr)
+    if not judged:
+        raise MeasureError("IN has no pulse away from the refresh strobes")
+    judged.sort(key=lambda item: item[0])
+    return judged, glitches
+
+
+def deglitch_figures(table, vdd, vh):
+    """Widest IN pulse that the filter rejected with every narrower one, narrowest that reached OUT
+    with every wider one, the worst width error from there on, and refreshes that left OUT wrong."""
+    judged, glitches = deglitch_pulses(table, vdd, vh)
+    rejected = 0.0
+    for width, _, outcome in judged:
+        if outcome != 0.0:
+            break
+        rejected = width
+    passed = None
+    for width, _, outcome in reversed(judged):
+        if not outcome:
+            break
+        passed = width
+    if passed is None:
+        raise MeasureError("the widest IN pulse did not reach OUT")
+    errors = [abs(outcome - width) for width, _, outcome in judged if width >= passed]
+
+    times, out, in_edges, _ = signals(table, vdd, vh)
+    covered, wrong = refresh_checks(times, table, out, vh, vdd, in_edges, glitches)
+    return {"rejected_ns": rejected * 1e9, "passed_ns": passed * 1e9, "width_error_ns": max(errors) * 1e9,
+            "wrong_refreshes": wrong, "refresh_glitches": covered}
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None:
@@ -473,7 +557,7 @@ def main(argv):
     kinds = {"delay": ["in", "out", "vssh"], "slew": ["in", "out", "vssh", "vh", "ds", "dr", "setg", "rstg"],
              "function": ["in", "out", "vssh"], "startup": ["out", "vssh", "rfs", "init"],
              "latch": ["current", "before", "after", "out_low", "out_high", "drive"],
-             "pulses": ["in", "out", "vssh", "q", "qb"]}
+             "pulses": ["in", "out", "vssh", "q", "qb"], "deglitch": ["in", "out", "vssh", "rfs", "init"]}
     if len(argv) < 2 or argv[1] not in kinds:
         print(f"usage: hsls_measure.py {'|'.join(kinds)} [START_NS]", file=sys.stderr)
         return 2
@@ -496,6 +580,8 @@ def main(argv):
             figures = latch_figures(table, vh)
         elif kind == "pulses":
             figures = pulse_figures(table, vdd, vh)
+        elif kind == "deglitch":
+            figures = deglitch_figures(table, vdd, vh)
         else:
             figures = startup_errors(table, vdd, vh)
     except (MeasureError, ValueError) as error:

@@ -526,3 +526,132 @@ def test_pulses_latch_band(split, unmade):
     record["q"] = bump(record["q"], times, 45.6e-9, 46.4e-9, (VH + split) / 2)
     record["qb"] = bump(record["qb"], times, 45.6e-9, 46.4e-9, -(VH + split) / 2)
     assert measure.pulse_figures(record, VDD, VH)["unmade"] == unmade
+
+
+def deglitch_record(times, in_edges, out_edges, strobes=(20e-9,), init=(), start_high=False):
+    """IN and OUT from their edges, and RFS high for 10 ns from each strobe, with INIT high over those in init."""
+    record = trace(times, in_edges, out_edges, [], start_high=start_high)
+    record["rfs"] = strobes_of(times, strobes)
+    record["init"] = strobes_of(times, init, early=1e-9)
+    return record
+
+
+def strobes_of(times, moments, early=0.0):
+    return square(times, [edge for moment in moments for edge in (moment - early, moment + 10e-9)], VDD)
+
+
+def high_pulses(first, widths, spacing=20e-9):
+    """Edges of high pulses of the given widths from first on, with the moment each begins."""
+    begins = [first + index * spacing for index in range(len(widths))]
+    return begins, [edge for begin, width in zip(begins, widths) for edge in (begin, begin + width)]
+
+
+def test_deglitch_known_answer():
+    times = steps(160e-9)
+    # a 1 ns glitch 0.5 ns into the refresh at 20 ns, then pulses that OUT follows from 1.8 ns on
+    begins, edges = high_pulses(40e-9, [0.6e-9, 1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9])
+    outs = [begins[2] + 5e-9, begins[2] + 5e-9 + 2.0e-9, begins[3] + 5e-9, begins[3] + 5e-9 + 2.5e-9,
+            begins[4] + 5e-9, begins[4] + 5e-9 + 2.7e-9]
+    record = deglitch_record(times, [20.5e-9, 21.5e-9] + edges, outs)
+    figures = measure.deglitch_figures(record, VDD, VH)
+    assert figures["rejected_ns"] == pytest.approx(1.2, abs=0.02)
+    assert figures["passed_ns"] == pytest.approx(1.8, abs=0.02)
+    assert figures["width_error_ns"] == pytest.approx(0.3, abs=0.02)
+    assert (figures["wrong_refreshes"], figures["refresh_glitches"]) == (0, 1)
+
+
+@pytest.mark.parametrize("first, second", [(0.1e-9, 0.4e-9), (0.4e-9, 0.1e-9)])
+def test_deglitch_takes_worst_width_in_either_order(first, second):
+    times = steps(120e-9)
+    # IN high from 10 ns, a 2 ns low pulse at 40 ns, a rising edge at 60 ns and a 2 ns high pulse at 80 ns
+    ins = [10e-9, 20.5e-9, 21.5e-9, 40e-9, 42e-9, 60e-9, 80e-9, 82e-9]
+    outs = [15e-9, 45e-9, 47e-9 + first, 65e-9, 85e-9, 87e-9 - second]
+    record = deglitch_record(times, ins, outs, start_high=True)
+    record["in"] = square(times, ins, VDD, start_high=True)
+    figures = measure.deglitch_figures(record, VDD, VH)
+    assert figures["width_error_ns"] == pytest.approx(0.4, abs=0.02)
+    assert figures["passed_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_deglitch_change_is_no_pass():
+    times = steps(160e-9)
+    # OUT follows the 1.8 ns pulse with a rise only, and the 2.4 ns pulse with a fall only
+    begins, edges = high_pulses(40e-9, [0.6e-9, 1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9])
+    outs = [begins[2] + 5e-9, begins[3] + 7e-9, begins[4] + 5e-9, begins[4] + 8e-9]
+    record = deglitch_record(times, [20.5e-9, 21.5e-9] + edges, outs)
+    figures = measure.deglitch_figures(record, VDD, VH)
+    assert figures["rejected_ns"] == pytest.approx(1.2, abs=0.02)
+    assert figures["passed_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_deglitch_rejection_stops_at_the_first_pass():
+    times = steps(160e-9)
+    # the 0.6 ns pulse reaches OUT although the 1.2 ns pulse does not
+    begins, edges = high_pulses(40e-9, [0.6e-9, 1.2e-9, 1.8e-9])
+    outs = [begins[0] + 5e-9, begins[0] + 5.6e-9, begins[2] + 5e-9, begins[2] + 6.8e-9]
+    record = deglitch_record(times, [20.5e-9, 21.5e-9] + edges, outs)
+    figures = measure.deglitch_figures(record, VDD, VH)
+    assert figures["rejected_ns"] == 0.0
+    assert figures["passed_ns"] == pytest.approx(1.8, abs=0.02)
+
+
+def test_deglitch_counts_a_wrong_refresh():
+    times = steps(100e-9)
+    # the glitch over the refresh sets OUT, which stays high until 45 ns with IN low
+    begins, edges = high_pulses(60e-9, [3.0e-9])
+    outs = [24e-9, 45e-9, begins[0] + 5e-9, begins[0] + 8e-9]
+    record = deglitch_record(times, [20.5e-9, 21.5e-9] + edges, outs)
+    assert measure.deglitch_figures(record, VDD, VH)["wrong_refreshes"] == 1
+    right = deglitch_record(times, [20.5e-9, 21.5e-9] + edges, outs[2:])
+    assert measure.deglitch_figures(right, VDD, VH)["wrong_refreshes"] == 0
+
+
+@pytest.mark.parametrize("strobes, init, glitch", [
+    ((), (), [20.5e-9, 21.5e-9]),
+    ((20e-9,), (20e-9,), [20.5e-9, 21.5e-9]),
+    ((20e-9,), (), []),
+])
+def test_deglitch_needs_a_glitch_over_a_refresh(strobes, init, glitch):
+    # no strobe, a start-up strobe with INIT high only, a refresh without a glitch
+    times = steps(100e-9)
+    begins, edges = high_pulses(60e-9, [3.0e-9])
+    record = deglitch_record(times, glitch + edges, [begins[0] + 5e-9, begins[0] + 8e-9], strobes, init)
+    with pytest.raises(measure.MeasureError):
+        measure.deglitch_figures(record, VDD, VH)
+
+
+def test_deglitch_widest_pulse_must_pass():
+    times = steps(100e-9)
+    begins, edges = high_pulses(40e-9, [1.2e-9, 3.0e-9])
+    record = deglitch_record(times, [20.5e-9, 21.5e-9] + edges, [])
+    with pytest.raises(measure.MeasureError):
+        measure.deglitch_figures(record, VDD, VH)
+
+
+def run_deglitch(folder, text=None):
+    script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
+    if text is not None:
+        (folder / "deglitch.txt").write_text(text)
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, str(script), "deglitch"], env=env, capture_output=True, text=True)
+
+
+def test_deglitch_command(tmp_path):
+    done = run_deglitch(tmp_path, (CASES / "deglitch_trace.txt").read_text())
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["rejected_ns"]) == pytest.approx(1.2, abs=0.02)
+    assert float(figures["passed_ns"]) == pytest.approx(1.8, abs=0.02)
+    assert float(figures["width_error_ns"]) == pytest.approx(0.3, abs=0.02)
+    assert int(figures["wrong_refreshes"]) == 0
+
+
+def test_deglitch_command_fails_on_missing_and_garbled_input(tmp_path):
+    assert run_deglitch(tmp_path).returncode != 0
+    good = (CASES / "deglitch_trace.txt").read_text().splitlines()
+    garbled = good[:20] + [good[20].replace("e-", "x-", 1)] + good[21:]
+    done = run_deglitch(tmp_path, "\n".join(garbled) + "\n")
+    assert done.returncode != 0 and done.stdout == ""
+    no_init = [" ".join(line.split()[:-1]) for line in good]
+    done = run_deglitch(tmp_path, "\n".join(no_init) + "\n")
+    assert done.returncode != 0 and "no column init" in done.stderr
