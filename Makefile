@@ -7,8 +7,8 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS = $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist layout layout_png sim crossings slew50 curves model records record_dcd record_spread test signoff \
-	pending check clean tools
+.PHONY: all netlist layout layout_png sim crossings slew50 curves deglitch_width model records record_dcd record_spread \
+	test signoff pending check clean tools
 
 all: netlist
 
@@ -91,6 +91,18 @@ curves: netlist layout
 	  --vssh-temp build/curves/vssh_temp/spec/values.csv \
 	  --load $(foreach name,$(CURVE_NAMES),build/curves/load_$(name)/spec/values.csv) \
 	  --vssh-temp-png doc/delay_vs_vssh_temp.png --load-png doc/delay_vs_load.png --csv build/curves/delay_curves.csv
+
+# OUT pulse width against IN pulse width with DGL low and high, at tt and ss_cold at their own
+# temperatures, outside CI
+WIDTH_POINTS = tt:27 ss_cold:-40
+
+deglitch_width: netlist layout
+	rm -rf build/deglitch_width
+	for point in $(WIDTH_POINTS); do \
+	  signoff sim benches/deglitch_width.toml deglitch_width --corner $${point%%:*} --at temp=$${point#*:} \
+	    --at vssh=0 --at dgl=0,1 -j 2 --out build/deglitch_width/$${point%%:*}; done
+	$(PYTHON) scripts/deglitch_width.py --limits signoff/hsls.limits.toml --png doc/deglitch_width.png \
+	  $(foreach point,$(WIDTH_POINTS),build/deglitch_width/$(firstword $(subst :, ,$(point)))/spec/deglitch_width)
 
 # the model at the three corners, and its long records, outside CI
 MODEL_RUNS = build/records/model/spec/model
