@@ -4,7 +4,8 @@
 Run by signoff as a command bench, once for each corner: the stage decks simulate the blocks
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at points around the corner, the model is fitted to
 them, and the whole circuit is simulated at the corner in one run that steps VSSH through 0, 2.5
-and 5 V. With --stages only the stage decks at the corner run, for the mismatch record.
+and 5 V, once with DGL low and once with it high. With --stages only the stage decks at the corner
+run, for the mismatch record.
 """
 import argparse
 import json
@@ -160,6 +161,9 @@ def stage_points(sim, center):
     for point in [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
             + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
         generator.append(dict(point, **sim.run("generator", point)))
+    # DGL high at the center and its other temperatures, for the deglitch filter's term
+    for point in [center] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
+        generator.append(dict(point, dgl=1, **sim.run("generator", point, {"dgl": 1})))
 
     core_conditions = [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
         + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] + [dict(center, vssh=v) for v in VSSH_STEPS] \
@@ -186,7 +190,7 @@ def jitter_estimate(sim, center, generator, core):
     return result
 
 
-def compare(model, center, whole):
+def compare(model, center, whole, dgl=False):
     """Worst error and each edge's model against the whole-circuit run, whose levels are numbered
     in the order of VSSH_COMPARED."""
     worst = 0.0
@@ -196,11 +200,12 @@ def compare(model, center, whole):
             name = f"{edge}_whole_{level}"
             if name not in whole:
                 raise BenchError(f"no whole-circuit delay {name}")
-            predicted = model.delay(edge, vddl=center["vddl"], vh=center["vh"], vssh=vssh, temp=center["temp"])
+            predicted = model.delay(edge, vddl=center["vddl"], vh=center["vh"], vssh=vssh, temp=center["temp"],
+                                    dgl=dgl)
             simulated = whole[name]
             error = error_pct(predicted, simulated)
             worst = max(worst, error)
-            compared.append({"edge": edge, "vssh": vssh, "model_ns": predicted * 1e9,
+            compared.append({"edge": edge, "vssh": vssh, "dgl": int(dgl), "model_ns": predicted * 1e9,
                              "transistors_ns": simulated * 1e9, "error_pct": error})
     return worst, compared
 
@@ -226,27 +231,32 @@ def main(argv=None):
         return 0
 
     # the whole circuit needs nothing from the stages, so it runs beside them, one ngspice each
-    whole_run = sim.start("whole", dict(center, vssh=VSSH_COMPARED[0]),
-                          {"vssh_2": VSSH_COMPARED[1], "vssh_3": VSSH_COMPARED[2]})
+    levels = {"vssh_2": VSSH_COMPARED[1], "vssh_3": VSSH_COMPARED[2]}
+    whole_runs = [sim.start("whole", dict(center, vssh=VSSH_COMPARED[0]), dict(levels, dgl=dgl)) for dgl in (0, 1)]
     try:
         generator, core = stage_points(sim, center)
         jitter = jitter_estimate(sim, center, generator[0], core[0])
     finally:
-        whole = sim.finish(whole_run)
+        wholes = [sim.finish(run) for run in whole_runs]
     model = hsls_model.fit(generator, core, core, center)
-    worst, compared = compare(model, center, whole)
+    worst, compared = compare(model, center, wholes[0])
+    worst_dgl, compared_dgl = compare(model, center, wholes[1], dgl=True)
+    worst = max(worst, worst_dgl)
+    compared += compared_dgl
 
     (folder / "model.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "center": center, "parameters": model.to_dict(),
          "compared": compared, "points": {"generator": generator, "core": core}}, indent=1))
 
     for row in compared:
-        tag = f"{row['edge']}_vssh_{row['vssh'] * 1000:.0f}mv"
+        tag = f"{row['edge']}{'_dgl' if row['dgl'] else ''}_vssh_{row['vssh'] * 1000:.0f}mv"
         print(f"{tag}_ns = {row['model_ns']:.4f}")
         print(f"{tag}_transistors_ns = {row['transistors_ns']:.4f}")
     for edge in hsls_model.EDGES:
         for stage, value in model.stages(edge, vddl=center["vddl"], vh=center["vh"]).items():
             print(f"{edge}_{stage}_ns = {value * 1e9:.4f}")
+        filtered = model.stages(edge, vddl=center["vddl"], vh=center["vh"], dgl=True)["generator"]
+        print(f"{edge}_filter_ns = {(filtered - model.stages(edge, vddl=center['vddl'], vh=center['vh'])['generator']) * 1e9:.4f}")
     for edge in hsls_model.EDGES:
         print(f"jitter_estimate_{edge}_ps = {jitter[edge] * 1e12:.4f}")
     print(f"skew_ns = {model.skew(vddl=center['vddl'], vh=center['vh']) * 1e9:.4f}")

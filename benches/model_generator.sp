@@ -1,7 +1,7 @@
 hsls model, pulse generator stage: input edge to the boosted gate
 * the model bench writes the corner's header, the cells and the point's .param and .temp lines
 * above this body
-.param vssh=0 iref=10u cload=1p
+.param vssh=0 iref=10u cload=1p dgl=0
 
 Vvdd vddl 0 {vdd}
 Vvssh vssh 0 {vssh}
@@ -12,7 +12,8 @@ Vin in_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0)
 Xin in_source 0 0 vddl vddl in sky130_fd_sc_hd__buf_2
 Iref iref 0 {iref}
 
-Xpulse vddl 0 in 0 0 0 iref setg rstg repg hsls_pulsegen
+Vdgl dgl 0 {dgl*vdd}
+Xpulse vddl 0 in dgl 0 0 iref setg rstg repg hsls_pulsegen
 Xcore vddl 0 vh vssh iref setg rstg repg q qb out hsls_core
 Cload out vssh {cload}
 Csetg setg 0 5f

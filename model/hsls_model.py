@@ -4,7 +4,8 @@ Each edge of OUT follows its edge of IN after four stages in series:
 
     t_edge = t_generator + t_sink + t_flip + t_buffer
 
-    t_generator = a_g * VDDL / (VDDL - V_g)^1.3                       static gates on VDDL
+    t_generator = a_g * VDDL / (VDDL - V_g)^1.3  [+ t_filter]         static gates on VDDL
+    t_filter    = q_f * VDDL / IREF                                   deglitch ramp, DGL high only
     V_gate      = b * VDDL                                            bootstrapped gate level
     t_sink      = a_s / V_gate^p * (1 + h_s*dVH) * w_s(VSSH)           surge discharging D
     t_flip      = Q_f * VH/VH0 / (K * (I_s + N*IREF)) * (1 + h_f*dVH) * w_f(VSSH)
@@ -13,7 +14,9 @@ Each edge of OUT follows its edge of IN after four stages in series:
     t_buffer    = (d_b + R_b*C_load) * VH/VH0 * ((VH0 - V_b) / (VH - V_b))^1.6   tapered buffer
 
 and every stage carries (1 + c*(T - T0)). The set path gives the rising edge and the reset path
-the falling one, each with its own parameters. Each edge follows the latch node that a ratio-K
+the falling one, each with its own parameters. With DGL high the edge waits for the deglitch
+filter's plate, charged by a copy of IREF to a trip that is a fraction of VDDL, so t_filter joins
+the generator stage. Each edge follows the latch node that a ratio-K
 output pulls up (Q rising for OUT rising, QB rising for OUT falling), because the buffer's edge
 detectors act on whichever node rises first. T0 and VH0 are the temperature and VH at which the
 parameters were fitted, so a set of parameters belongs to one process corner.
@@ -70,12 +73,19 @@ class Generator:
     threshold: float
     boost: float
     tempco: float
+    filter_scale: float
+    filter_tempco: float
 
-    def delay(self, vddl, temp, temp0):
+    def delay(self, vddl, temp, temp0, iref=10e-6, dgl=False):
         overdrive = vddl - self.threshold
         if overdrive <= 0:
             raise ModelError(f"VDDL {vddl} V is below the generator's threshold {self.threshold:.3f} V")
-        return self.scale * generator_law(vddl, self.threshold) * (1 + self.tempco * (temp - temp0))
+        delay = self.scale * generator_law(vddl, self.threshold) * (1 + self.tempco * (temp - temp0))
+        if dgl:
+            if iref <= 0:
+                raise ModelError(f"no reference current for the deglitch filter at IREF {iref:.3g} A")
+            delay += self.filter_scale * vddl / iref * (1 + self.filter_tempco * (temp - temp0))
+        return delay
 
     def gate(self, vddl):
         return self.boost * vddl
@@ -146,7 +156,7 @@ class Model:
     rise: Path
     fall: Path
 
-    def stages(self, edge, vddl, vh, vssh=0.0, temp=None, iref=10e-6, cload=1e-12):
+    def stages(self, edge, vddl, vh, vssh=0.0, temp=None, iref=10e-6, cload=1e-12, dgl=False):
         """The four stage delays of one edge, in seconds."""
         if edge not in EDGES:
             raise ModelError(f"no edge {edge!r}")
@@ -154,7 +164,7 @@ class Model:
         path = getattr(self, edge)
         gate = path.generator.gate(vddl)
         return {
-            "generator": path.generator.delay(vddl, temp, self.temp0),
+            "generator": path.generator.delay(vddl, temp, self.temp0, iref, dgl),
             "sink": path.sink.delay(gate, vh, vssh, temp, self.vh0, self.temp0),
             "flip": path.flip.delay(vh, iref, vssh, temp, self.vh0, self.temp0),
             "buffer": path.buffer.delay(vh, cload, temp, self.vh0, self.temp0),
@@ -257,8 +267,33 @@ def _only(points, center, key):
     return [middle] + [point for point in points if point is not middle and _same(point, center, keys)]
 
 
+def fit_filter(points, center, edge):
+    """q_f and its tempco from the generator delay with DGL high less that with DGL low, at the
+    center and at its other temperatures."""
+    low = [point for point in points if not point.get("dgl")]
+    high = [point for point in points if point.get("dgl")]
+    if not high:
+        raise ModelError("the generator has no point with DGL high")
+
+    def added(point):
+        same = [other for other in low if other["vddl"] == point["vddl"] and other["temp"] == point["temp"]]
+        if not same:
+            raise ModelError(f"no DGL-low generator point at {point['vddl']} V, {point['temp']} C")
+        extra = point[f"{edge}_generator"] - same[0][f"{edge}_generator"]
+        if extra <= 0:
+            raise ModelError("the deglitch filter adds no delay")
+        return extra
+
+    temps = _only(high, center, "temp")
+    scale = added(temps[0]) * temps[0]["iref"] / temps[0]["vddl"]
+    return float(scale), _slope(temps, added, "temp")
+
+
 def fit_generator(points, center, edge):
-    """points: conditions with '<edge>_generator' delays and '<edge>_gate' levels."""
+    """points: conditions with '<edge>_generator' delays and '<edge>_gate' levels, those with DGL
+    high marked with dgl."""
+    filter_scale, filter_tempco = fit_filter(points, center, edge)
+    points = [point for point in points if not point.get("dgl")]
     delay = lambda point: point[f"{edge}_generator"]
     tempco = _slope(_only(points, center, "temp"), delay, "temp")
     supply = _only(points, center, "vddl")
@@ -277,7 +312,7 @@ def fit_generator(points, center, edge):
             best = (error, float(scale), float(threshold))
     gates = np.array([point[f"{edge}_gate"] for point in supply])
     boost = float(gates @ vddl / (vddl @ vddl))
-    return Generator(best[1], best[2], boost, tempco)
+    return Generator(best[1], best[2], boost, tempco, filter_scale, filter_tempco)
 
 
 def fit_sink(points, center, edge, generator):

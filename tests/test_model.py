@@ -15,7 +15,8 @@ from hsls_model import Buffer, Flip, Generator, Model, ModelError, Path as Stage
 
 def known_path(scale=1.0):
     return StagePath(
-        Generator(scale=2e-10 * scale, threshold=0.8, boost=1.7, tempco=1e-3),
+        Generator(scale=2e-10 * scale, threshold=0.8, boost=1.7, tempco=1e-3, filter_scale=5e-15 * scale,
+                  filter_tempco=2e-3),
         Sink(scale=3e-10 * scale, exponent=1.0, vh_slope=-0.2, vssh_scale=0.5, vssh_voltage=0.8, tempco=1e-3),
         Flip(charge=1.5e-12 * scale, surge=400e-6, vh_slope=-0.3, vssh_scale=0.3, vssh_voltage=1.5, tempco=5e-4),
         Buffer(intrinsic=0.5e-9 * scale, resistance=200.0 * scale, threshold=0.4, tempco=1.5e-3),
@@ -29,10 +30,21 @@ def known_model():
 # stage equations against hand-computed answers
 
 def test_generator_known_answer():
-    stage = Generator(scale=2e-10, threshold=0.8, boost=1.7, tempco=1e-3)
+    stage = Generator(scale=2e-10, threshold=0.8, boost=1.7, tempco=1e-3, filter_scale=5e-15, filter_tempco=2e-3)
     assert stage.delay(1.8, 27, 27) == pytest.approx(3.6e-10, rel=1e-9)
     assert stage.delay(1.8, 127, 27) == pytest.approx(3.96e-10, rel=1e-9)
     assert stage.gate(1.8) == pytest.approx(3.06)
+
+
+def test_filter_known_answer():
+    # 5 fs*A/V at 1.8 V and 10 uA is 0.9 ns, 20% more 100 C hotter, and half of it at twice IREF
+    stage = Generator(scale=2e-10, threshold=0.8, boost=1.7, tempco=0.0, filter_scale=5e-15, filter_tempco=2e-3)
+    assert stage.delay(1.8, 27, 27, 10e-6, dgl=True) == pytest.approx(3.6e-10 + 0.9e-9, rel=1e-9)
+    assert stage.delay(1.8, 127, 27, 10e-6, dgl=True) == pytest.approx(3.6e-10 + 1.08e-9, rel=1e-9)
+    assert stage.delay(1.8, 27, 27, 20e-6, dgl=True) == pytest.approx(3.6e-10 + 0.45e-9, rel=1e-9)
+    assert stage.delay(1.8, 27, 27, 10e-6, dgl=False) == pytest.approx(3.6e-10, rel=1e-9)
+    with pytest.raises(ModelError):
+        stage.delay(1.8, 27, 27, 0.0, dgl=True)
 
 
 def test_sink_known_answer():
@@ -97,13 +109,15 @@ def points_of(model, center):
     def stage_point(point):
         result = dict(point)
         for edge in hsls_model.EDGES:
-            stages = model.stages(edge, **{key: point[key] for key in ("vddl", "vh", "vssh", "temp", "iref", "cload")})
+            stages = model.stages(edge, dgl=bool(point.get("dgl")),
+                                  **{key: point[key] for key in ("vddl", "vh", "vssh", "temp", "iref", "cload")})
             for stage, value in stages.items():
                 result[f"{edge}_{stage}"] = value
             result[f"{edge}_gate"] = getattr(model, edge).generator.gate(point["vddl"])
         return result
 
     generator = [center] + [dict(center, vddl=v) for v in (1.62, 1.98)] + [dict(center, temp=t) for t in (-40.0, 125.0)]
+    generator += [dict(point, dgl=1) for point in [center] + [dict(center, temp=t) for t in (-40.0, 125.0)]]
     core = [center] + [dict(center, vddl=v) for v in (1.62, 1.98)] + [dict(center, vh=v) for v in (4.5, 5.5)] \
         + [dict(center, vssh=v) for v in (1.25, 5.0)] + [dict(center, iref=i) for i in (8e-6, 12e-6)] \
         + [dict(center, temp=t) for t in (-40.0, 125.0)]
@@ -126,6 +140,11 @@ def test_fit_recovers_a_known_model():
         assert stages.buffer.resistance == pytest.approx(200.0 * (2 if edge == "fall" else 1), rel=1e-6)
         assert stages.sink.vssh_voltage == pytest.approx(0.8, rel=0.02)
         assert stages.flip.vssh_scale == pytest.approx(0.3, rel=0.02)
+        assert stages.generator.filter_scale == pytest.approx(5e-15 * (2 if edge == "fall" else 1), rel=1e-6)
+        assert stages.generator.filter_tempco == pytest.approx(2e-3, rel=1e-6)
+        for temp in (-40.0, 125.0):
+            condition = {"vddl": 1.8, "vh": 5.0, "temp": temp, "dgl": True}
+            assert fitted.delay(edge, **condition) == pytest.approx(truth.delay(edge, **condition), rel=1e-3)
     for point in ({}, {"vssh": 5.0}, {"vssh": 2.5}, {"temp": 125.0}, {"vddl": 1.62}, {"iref": 12e-6}):
         condition = {"vddl": 1.8, "vh": 5.0, **point}
         for edge in hsls_model.EDGES:
@@ -145,6 +164,8 @@ def test_fit_without_a_sweep_fails():
         hsls_model.fit(generator, [p for p in core if p["iref"] == 10e-6], buffer, CENTER)
     with pytest.raises(ModelError):
         hsls_model.fit(generator, core[1:], buffer, CENTER)
+    with pytest.raises(ModelError):
+        hsls_model.fit([point for point in generator if not point.get("dgl")], core, buffer, CENTER)
 
 
 # parameters from a table
@@ -228,10 +249,10 @@ def test_done_at_matches_the_keys_and_falls_back_to_the_center():
 
 # whole-circuit comparison, levels of VSSH in one run
 
-def whole_run(model, center, scale=None):
+def whole_run(model, center, scale=None, dgl=False):
     scale = scale or {}
     return {f"{edge}_whole_{level}": model.delay(edge, vddl=center["vddl"], vh=center["vh"], vssh=vssh,
-                                                 temp=center["temp"]) * scale.get((edge, level), 1.0)
+                                                 temp=center["temp"], dgl=dgl) * scale.get((edge, level), 1.0)
             for level, vssh in enumerate(model_bench.VSSH_COMPARED, 1) for edge in hsls_model.EDGES}
 
 
@@ -245,6 +266,17 @@ def test_compare_known_answer_and_levels():
     row = max(compared, key=lambda row: row["error_pct"])
     assert (row["edge"], row["vssh"]) == ("fall", model_bench.VSSH_COMPARED[1])
     assert len(compared) == 2 * len(model_bench.VSSH_COMPARED)
+
+
+def test_compare_with_dgl_high_adds_the_filter():
+    model = known_model()
+    worst, compared = model_bench.compare(model, AT_CORNER, whole_run(model, AT_CORNER, dgl=True), dgl=True)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert all(row["dgl"] == 1 for row in compared)
+    # a DGL-low run judged as DGL high misses by at least the filter's 0.9 ns on the rising edge
+    worst, _ = model_bench.compare(model, AT_CORNER, whole_run(model, AT_CORNER), dgl=True)
+    low = model.delay("rise", **AT_CORNER)
+    assert worst >= 0.9e-9 / low * 100 - 1e-6
 
 
 @pytest.mark.parametrize("first, second", [(("rise", 1), ("fall", 3)), (("fall", 3), ("rise", 1))])
