@@ -30,6 +30,8 @@ CLOAD = 1e-12
 CLOADS = (0.5e-12, 2e-12)
 VSSH_STEPS = (1.25, 5.0)
 VSSH_COMPARED = (0.0, 2.5, 5.0)
+# stage decks run side by side, beside the two whole-circuit runs
+BATCH = 4
 
 RESULTS = {
     "generator": ["rise_generator", "rise_gate", "rise_gate_rise", "rise_inverter_slope",
@@ -125,6 +127,21 @@ class Simulator:
     def run(self, kind, point, extra=None):
         return self.finish(self.start(kind, point, extra))
 
+    def run_all(self, jobs):
+        """Results of (kind, point, extra) jobs in their order, at most BATCH ngspice runs at a time."""
+        results = []
+        for first in range(0, len(jobs), BATCH):
+            started = [self.start(*job) for job in jobs[first:first + BATCH]]
+            try:
+                for run in started:
+                    results.append(self.finish(run))
+            finally:
+                for _, _, process in started:
+                    if process.poll() is None:
+                        process.kill()
+                        process.wait()
+        return results
+
 
 def gate_drive(generator):
     """Core stimulus from the generator: each gate's level and 10 to 90% rise."""
@@ -157,29 +174,28 @@ def done_at(points, point, keys):
 
 def stage_points(sim, center):
     """Stage delays at the corner and at points that move one condition each."""
-    generator = []
-    for point in [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
-            + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
-        generator.append(dict(point, **sim.run("generator", point)))
+    low = [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
+        + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]
     # DGL high at the center and its other temperatures, for the deglitch filter's term
-    for point in [center] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]:
-        generator.append(dict(point, dgl=1, **sim.run("generator", point, {"dgl": 1})))
+    high = [dict(point, dgl=1) for point in [center] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]]
+    jobs = [("generator", point, None) for point in low] + [("generator", point, {"dgl": 1}) for point in high]
+    generator = [dict(point, **result) for point, result in zip(low + high, sim.run_all(jobs))]
 
     core_conditions = [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
         + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] + [dict(center, vssh=v) for v in VSSH_STEPS] \
         + [dict(center, iref=i) for i in IREF_STEPS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])] \
         + [dict(center, cload=c) for c in CLOADS]
-    core = []
-    for point in core_conditions:
-        core.append(dict(point, **sim.run("core", point, gate_drive(done_at(generator, point, ("vddl", "temp"))))))
+    jobs = [("core", point, gate_drive(done_at(generator, point, ("vddl", "temp")))) for point in core_conditions]
+    core = [dict(point, **result) for point, result in zip(core_conditions, sim.run_all(jobs))]
     return generator, core
 
 
 def jitter_estimate(sim, center, generator, core):
     """RMS jitter of each edge from the noise at its switching nodes over their slopes."""
-    buffer = sim.run("buffer", center, latch_slope(core))
-    set_side = sim.run("noise", center, {"gate": generator["rise_gate"], "set": 1})
-    reset_side = sim.run("noise", center, {"gate": generator["fall_gate"], "set": 0})
+    buffer, set_side, reset_side = sim.run_all([
+        ("buffer", center, latch_slope(core)),
+        ("noise", center, {"gate": generator["rise_gate"], "set": 1}),
+        ("noise", center, {"gate": generator["fall_gate"], "set": 0})])
     result = {}
     for edge, noise, side in (("rise", set_side, "set"), ("fall", reset_side, "reset")):
         result[edge] = hsls_model.jitter({

@@ -23,7 +23,7 @@ Xbench vddl vssh vh in_source en_source clk_source in en clk out hsls_fixture
 .control
 set num_threads=1
 save v(in) v(out) v(vssh)
-tran 20p 197n 0 20p
+tran 20p 197n 0 50p
 let out_level = v(out) - v(vssh)
 * each OUT edge is the first of its direction after its own IN edge
 meas tran fall_in_1 when v(in)=$&half_vdd fall=1 from=45n

@@ -55,6 +55,9 @@ Xreset_bottom reset_mid qb_n VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.4
 * front node alone after a pulse that finds the latch already in its state
 Xlevel_p1 level_up q_s VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlevel_p2 front qb_n level_up VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds level_up at VH whenever level_p2 is off, so that it never floats; left floating after a set
+* it sat 0.15 V above VH at ff, 125 C. reset_1, the complement of qb_n, gates it, so it never pulls on the front node
+Xlevel_tie level_up reset_1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlevel_n1 level_down q_s VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlevel_n2 front qb_n level_down VSSH sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -43,6 +43,10 @@ Pins
      - input
      - VDDL
      - command, OUT follows it
+   * - DGL
+     - input
+     - VDDL
+     - deglitch mode, static; high filters short pulses off IN
    * - EN
      - input
      - VDDL
@@ -164,6 +168,29 @@ power up set. The following rules hold for every use of hsls:
 If EN is already high when VH comes up, OUT follows IN from the first refresh after VH is valid,
 at most 64 clocks later. The benches early_ns and early_us print what OUT does in that order and
 with CLK stopped.
+
+Input deglitch mode
+-------------------
+
+With DGL high, the pulse generator takes IN through a filter that drops pulses shorter than its
+width, so noise on a long IN route never reaches OUT. Two ramps set the width, one that runs while
+IN is high and one while IN is low. Each charges a small MIM plate from a copy of IREF, so the width
+tracks the reference, and the opposite level empties it within about 50 ps, so a train of short
+glitches cannot add up. A ramp that reaches its sense trip sets or clears a latch whose output
+replaces IN for every use in the pulse generator: the set and reset requests, the pulse delays and
+the refresh strobes. A rejected pulse therefore never reaches the latch or a refresh.
+
+Every edge of OUT then comes later by the filter's width (about 1.5 to 2 ns), and a pulse that
+passes keeps its width within 0.5 ns. With DGL low the filter draws no current and IN reaches the
+pulse generator through a pass gate, which adds about 0.09 ns to the rising delay and 0.05 ns to
+the falling one at ss_cold, 125 C. DGL is a static mode pin: switching it while IN is high can
+drop the selected input until the filter has caught up, so it must be set before EN rises. The
+mode's rows run on the pulse generator's schematic, as the block is not drawn yet.
+
+.. image:: deglitch_width.png
+
+The curve is made by ``make deglitch_width`` (scripts/deglitch_width.py) from the deglitch bench at
+tt, 27 C, and ss_cold, -40 C, with DGL low and high, VSSH at 0 V.
 
 Performance
 -----------
@@ -316,7 +343,8 @@ edge, each with its own parameters.
 ::
 
     t_edge      = t_generator + t_sink + t_flip + t_buffer
-    t_generator = a_g VDDL / (VDDL - V_g)^1.3
+    t_generator = a_g VDDL / (VDDL - V_g)^1.3  [+ t_filter with DGL high]
+    t_filter    = q_f VDDL / IREF
     V_gate      = b VDDL
     t_sink      = a_s / V_gate^p * (1 + h_s (VH - VH0)) * w_s(VSSH)
     t_flip      = Q_f (VH/VH0) / (6 (I_s + 10 IREF)) * (1 + h_f (VH - VH0)) * w_f(VSSH)
@@ -327,7 +355,10 @@ Every stage also carries a factor (1 + c (T - T0)). The generator stage runs fro
 the boosted gate's level, the sink from there until node D has fallen 1 V below VH, the flip
 until the latch node crosses half of VH, and the buffer until OUT does. 6 and 10 are the mirror's
 output ratio and the Wilson sink's ratio, and I_s is the part of the surge that still flows when
-the latch flips.
+the latch flips. With DGL high the generator stage also waits for the deglitch filter, whose plate
+a copy of IREF charges to a trip that is a fraction of VDDL; q_f and its temperature factor come
+from the pulse generator with DGL high less the same with DGL low, at the corner's three
+temperatures.
 
 The parameters are fitted in every CI run, at each corner, by the model bench
 (benches/model_bench.py), and are never stored. Its stage decks simulate the pulse generator, the

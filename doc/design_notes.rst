@@ -536,3 +536,60 @@ precharge switch held on: the model followed each within 6% at tt (2.4% at ss_co
 precharge switch). With the fall delay plate at a quarter of its area the whole circuit's delay
 moved by less than 0.3%. Only a slip in how the blocks are joined escapes the stage decks, so the
 planted fault for model_delay swaps Q and QB at the buffer's input in the top level.
+
+Deglitch width spread
+---------------------
+
+The first deglitch filter switched each ramp's IREF-mirrored source at its drain, as the rise and
+fall delays of the pulse generator do. Each time the source turned on it dumped the charge of its
+drain into the small plate, and the rejected width spread over the corners about twice as far as
+the plate and current alone explain. Each source now runs whenever DGL is high, and the ramp held
+in reset sinks its 10 uA through the reset device. The low ramp's plate is smaller than the high
+one's (1.9 against 2.1 um square), because the core lengthens a high pulse by about 0.2 ns more than
+a low one.
+
+Under-voltage detector
+----------------------
+
+The floating under-voltage hold-low is not built. Its detector must trip between 3.6 and 4.3 V of
+VH - VSSH at every corner and at both temperature ends, with no resistor, at most 0.3 uA, and fast
+enough that OUT is low 50 ns after a 1 V/us fall crosses the falling threshold. No detector tried
+met the threshold window, and none came near the speed:
+
+- A diode-connected g5v0d10v5 device near its zero-temperature-coefficient current (about 11 uA
+  a square for the NMOS) reads 1.22, 1.32 and 1.43 V at ff, tt and ss, about 8% either way, which
+  alone fills the +-8.9% window. Away from that current each device drifts by 1 to 2 mV/K.
+- Two diode stacks across VH with their currents compared through mirrors, every mix of up to six
+  PMOS and NMOS at l=20: the best pair spread 0.55 V (4.03 to 4.58 V), with currents at the trip
+  between 1e-19 and 5e-10 A, too small to be fast or to stand above leakage.
+- A PMOS diode stack from VH into an NMOS sink gated by VM, sensed by an inverter: the threshold is
+  a sum of device thresholds, and it spread more than 1 V over the corners.
+- A comparator between VM and the node two PMOS diodes below VH in hsls_vmid: about 1.0 V of
+  spread (3.7 to 4.7 V).
+- An inverter on VM: it trips in range only when skewed hard to its NMOS, and then spread from
+  3.84 to 5.0 V.
+
+The speed row is harder still. At 1 V/us the 50 ns allow 50 mV of overdrive, which moves a
+comparator on tens of nanoamperes by only millivolts in that time, so the comparator needs about
+a microampere near its trip. The difference of a PMOS and an NMOS diode drop at the same low
+current cancels the process corners (0.21 to 0.23 V at 30 nA at every corner), and is the likely
+reference, with a gain of about 18 or a PTAT term from subthreshold pairs, and a comparator that
+draws its current only near the trip.
+
+The hold itself was tried on the schematic with an ideal detector standing in: a 1 um PMOS that
+holds the buffer's front node at VH, the set window shut by a NOR in its last stage, and a 2 um
+NMOS that clears Q. The buffer delay moved by 1 to 5 ps, 20 mismatch seeds of the stopped-clock
+10 ns ramp at tt left OUT low, and a sag of VH to 3 V at tt and at ff_hot, 125 C held OUT low and
+let it follow IN at the first refresh. None of it is in the cells, because nothing drives it yet.
+
+Floating level path node
+------------------------
+
+After the pass gate for the deglitch mode moved the pulse generator's edges by tens of
+picoseconds, the stress bench at ff_hot, 125 C read 5.727 V drain to source on level_p2 at the first
+set after the operating point. Once Q is set, both devices of the level path's pull-up are off, and
+the rising gates q_s and qb_n had kicked their shared node level_up 0.15 V above VH, where it stayed.
+A 0.42 um PMOS gated by reset_1, the complement of qb_n, now holds level_up at VH whenever level_p2
+is off, so it never conducts into the front node. On the schematic the figure fell from 5.777 to
+5.610 V, with the worst pair moving to the reset window's first stage. A tie gated by q_n gave the
+same figure but would pull the front node up against the set detector during every set flip.

@@ -404,7 +404,7 @@ proc buffer {} {
         level_n2 0.42 0.5 1 level_n1 0.42 0.5 1 keep_n 0.42 4 1 set_delay_n1 0.42 0.5 1 set_delay_n2 0.84 0.5 1 \
         set_delay_n3 1 0.5 1}
     devices p 1.68 14.4 0.3 {sense_p_q 3.5 0.5 1 sense_hold_q 5 0.5 1 sense_enable_q 2.5 0.5 2 sense_tie_q 0.42 0.5 1 q_p 4.5 0.5 1 level_p2 1 0.5 1 level_p1 1 0.5 1 \
-        keep_p 0.42 4 1 set_delay_p1 0.42 0.5 1 set_delay_p2 1.5 0.5 1 set_delay_p3 2 0.5 1}
+        level_tie 0.42 0.5 1 keep_p 0.42 4 1 set_delay_p1 0.42 0.5 1 set_delay_p2 1.5 0.5 1 set_delay_p3 2 0.5 1}
     set ::mx 1
     # the rest of the nmos row starts after a gap about as wide as the QB enable and tie above it, so the
     # window chain's nmos and pmos keep the offset that its tracks are laid out for; 0.4 um less keeps the
@@ -460,14 +460,20 @@ proc buffer {} {
     net 11.8 sense_enable_qb.d
     net 1.6 {set_top.s set_bottom.d}
     net 1.6 {level_n2.s level_n1.d}
-    net 11.2 {level_p2.s level_p1.d}
+    net 11.2 {level_p2.s level_p1.d level_tie.d}
+    # reset_1 reaches the level tie's gate on metal 4, over the risers that cross the axis
+    net 15.3 level_tie.g
+    lassign [lindex $::T(level_tie.g) 0] x
+    via2 $x [gy 15.3]; via3 $x [gy 15.3]
+    via3 [gx 4.6] [gy 15.3]
+    paint_at m4 [expr {$x - 0.23}] [gy 15.0] [expr {[gx 4.6] + 0.23}] [gy 15.6]
     net 10.6 {reset_top.s reset_bottom.d}
 
     # supplies, VSSH to the p+ ring and VH to its risers
     net 0 {sense_n_q.d q_n.d set_bottom.s level_n1.s set_delay_n*.d keep_n.d sense_n_qb.d reset_delay_n*.d \
         n2.d n3.d n4_*.d -22 22}
     via1 [gx -22] [gy 0]; via1 [gx 22] [gy 0]
-    net 12.4 {sense_p_q.d sense_enable_q.s sense_tie_q.s q_p.d level_p1.s set_delay_p*.d keep_p.d sense_p_qb.d sense_enable_qb.s sense_tie_qb.s reset_delay_p*.d reset_bottom.s \
+    net 12.4 {sense_p_q.d sense_enable_q.s sense_tie_q.s q_p.d level_p1.s set_delay_p*.d level_tie.s keep_p.d sense_p_qb.d sense_enable_qb.s sense_tie_qb.s reset_delay_p*.d reset_bottom.s \
         p2.d p3.d p4_*.d -27.3 27.3}
     via2 [gx -27.3] [gy 12.4]; via2 [gx 27.3] [gy 12.4]
 

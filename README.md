@@ -7,7 +7,8 @@ pulse-triggered SR latch: each edge of IN becomes a short current pulse from an 
 current mirror, a floating PMOS mirror carries the pulse into the floating domain, and the pulse
 sets or resets a symmetric latch. A replica branch and unity-gain clamps keep the latch still while
 the switch node slews, and a small sequencer resets the latch on enable and refreshes it every 64
-clocks. The core, the whole floating domain from the sinks to the buffer, is drawn by one Magic
+clocks. With the mode pin DGL high, the pulse generator filters pulses shorter than about 1.5 ns off
+IN with two IREF-starved ramps, at the cost of that much more delay on every edge. The core, the whole floating domain from the sinks to the buffer, is drawn by one Magic
 script ([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its extraction. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst), and the design notes and review are in [doc/](doc).
 
@@ -21,7 +22,7 @@ script ([layout/hsls_core.tcl](layout/hsls_core.tcl)) and simulated from its ext
  IN  -------------> +---------------+ SETG +-----------+  DS  +-------------+ SP,SN +------------+ Q,QB +-------------+
                     | hsls_pulsegen |----->| hsls_sink |----->| hsls_mirror |------>| hsls_latch |----->| hsls_buffer |--> OUT
  IREF <------------ |  IREF diode,  | RSTG +-----------+  DR  |  diodes,    | RP,RN |  push-pull |      |  tapered,   |   1 pF
-                    |  edge to pulse|----->| hsls_sink |----->|  cascoded   |------>|  drive     |      |  QB dummy   |   to VSSH
+ DGL -------------> |  edge to pulse|----->| hsls_sink |----->|  cascoded   |------>|  drive     |      |  QB dummy   |   to VSSH
                     |  boosted gates| REPG +-----------+  DX  |  outputs,   |       +------------+      +-------------+
                     |               |----->| replica   |----->|  replica,   |
                     +---------------+      | sink      |      |  clamps     |<-- VM
@@ -136,6 +137,11 @@ the slow and fast corners:
     make seq_tb
     make seq_reset
     make flow
+
+Draw OUT pulse width against IN pulse width with DGL low and high at tt and ss_cold, outside CI
+(doc/deglitch_width.png):
+
+    make deglitch_width
 
 Fit the delay model at the three corners, run its two long records (duty-cycle distortion over
 1 to 99% PWM on a 100 kHz carrier, and delay spread over mismatch draws), and sweep the delay for
