@@ -30,8 +30,8 @@ CLOAD = 1e-12
 CLOADS = (0.5e-12, 2e-12)
 VSSH_STEPS = (1.25, 5.0)
 VSSH_COMPARED = (0.0, 2.5, 5.0)
-# stage decks run side by side, beside the two whole-circuit runs
-BATCH = 4
+# stage decks one at a time beside the two whole-circuit runs; side by side they slowed every other bench of a CI run
+BATCH = 1
 
 RESULTS = {
     "generator": ["rise_generator", "rise_gate", "rise_gate_rise", "rise_inverter_slope",

@@ -407,6 +407,18 @@ temperature ends. The short-pulse bench keeps its pulses 25 ns apart: at 16 ns a
 ss_cold, -40 C flipped the latch for 0.92 ns in place of 1.21 ns, because the mirror nodes had not
 recovered from the pulse before, and its width error read 0.67 ns.
 
+The deglitch mode added a bench at twelve points, the delay bench at twelve more with DGL high, a
+second whole-circuit run in the model bench and a fault, and the clean-clone CI run of commit 8710c55
+took 32 min 42 s, with three stress runs of this work beside its faults. Running the model's stage decks four at a time made it worse (36 min 41 s for commit
+80770ac): three corners of the model at once put about eighteen ngspice runs beside the sign-off's
+own eight, and every other bench ran 15 to 30% slower. The stage decks run one at a time again, and
+the two whole-circuit runs take a 50 ps step in place of 20 ps, which halves their time and moves
+their delays by 0.25 to 0.45% at ss_cold. The deglitch fault first moved the filter's source to the
+wrong bias, which the deglitch bench caught, at twelve points of up to two minutes each; it now
+swaps the controls of the input selection, which the pulse bench catches in seconds. Pulses 14 ns
+apart in place of 20 ns in the deglitch bench were tried to shorten it, but at ss_cold, 125 C the
+width error rose from 0.40 to 0.48 ns, so the bench keeps its spacing.
+
 Slew benches under mismatch
 ---------------------------
 
