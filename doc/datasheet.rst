@@ -195,9 +195,10 @@ tt, 27 C, and ss_cold, -40 C, with DGL low and high, VSSH at 0 V.
 Performance
 -----------
 
-The figures below are from the clean-clone CI run of commit 10ab640 on 2026-12-23, at the corners tt (1.80 V, 27 C, VH 5.0 V), ss_cold (1.62 V,
--40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay, core, buffer and short-pulse rows
-run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0 and 5 V. The
+The figures below are from the clean-clone CI run of commit e3f7bea on 2026-12-24, at the corners tt (1.80 V, 27 C, VH 5.0 V), ss_cold (1.62 V,
+-40 C, VH 4.5 V) and ff_hot (1.98 V, 125 C, VH 5.5 V). The delay, core, buffer, short-pulse and
+deglitch rows run at -40 C and 125 C in place of each corner's own temperature, and at VSSH of 0
+and 5 V. DGL is low except in the rows that say DGL high. The
 last column says what each figure was simulated on. "Extracted core" means hsls_core (the sinks,
 the VB divider, hsls_vmid, the mirror, the latch and the buffer) from its extracted layout, with
 the pulse generator and the sequencer from their schematics. The pulse current and the phase margin
@@ -214,56 +215,56 @@ delays from the extracted core alone. The model's figures are described under De
      - Unit
      - From
    * - Delay IN to OUT, rising, 1 pF
-     - 1.589
-     - 3.407
+     - 1.639
+     - 3.504
      - 6
      - ns
      - extracted core
    * - Delay IN to OUT, falling, 1 pF
-     - 1.65
-     - 3.508
+     - 1.674
+     - 3.535
      - 6
      - ns
      - extracted core
    * - Skew, rise less fall delay
-     - 0.04459
-     - 0.1159
+     - 0.02047
+     - 0.07788
      - 1.5
      - ns
      - extracted core
    * - Core delay, pulse gate to latch node
-     - 0.4516
-     - 1.601
+     - 0.4518
+     - 1.602
      - 1.8
      - ns
      - extracted core alone
    * - Buffer delay, latch node to OUT
-     - 0.8377
+     - 0.8259
      - 1.49
      - 1.5
      - ns
      - extracted core alone
    * - OUT pulse width error, IN pulses of 1.5 ns and longer
-     - 0.1859
-     - 0.3785
+     - 0.1641
+     - 0.3178
      - 0.5
      - ns
      - extracted core
    * - Settled pulse current over ten times IREF
-     - 0.966
-     - 1.09
+     - 0.9542
+     - 1.075
      - 0.7 to 1.3
      - 
      - schematic
    * - Energy from VH less load charge, tt, VSSH 0 V
      - 
-     - 56.99
+     - 57.10
      - 60
      - uW/MHz
      - extracted core
    * - Static VH current, ff_hot, refresh paused
      - 0.125
-     - 0.2388
+     - 0.239
      - 1
      - uA
      - extracted core
@@ -280,11 +281,53 @@ delays from the extracted core alone. The model's figures are described under De
      - uA
      - extracted core
    * - Model delay error against the whole circuit
-     - 2.242
-     - 3.098
+     - 1.995
+     - 2.509
      - 10
      - %
      - model against extracted core
+   * - Delay IN to OUT, DGL high, rising, 1 pF
+     - 3.149
+     - 5.637
+     - 6
+     - ns
+     - extracted core
+   * - Delay IN to OUT, DGL high, falling, 1 pF
+     - 3.21
+     - 5.499
+     - 6
+     - ns
+     - extracted core
+   * - Skew, DGL high
+     - 0.002986
+     - 0.1377
+     - 1.5
+     - ns
+     - extracted core
+   * - Widest IN pulse rejected, DGL high, with every narrower one
+     - 1.317
+     - 1.661
+     - at least 1.0
+     - ns
+     - extracted core
+   * - Narrowest IN pulse passed, DGL high, with every wider one
+     - 1.565
+     - 1.88
+     - at most 3.0
+     - ns
+     - extracted core
+   * - OUT pulse width error, DGL high, passed pulses
+     - 0.1363
+     - 0.4346
+     - 0.5
+     - ns
+     - extracted core
+   * - Refreshes left off IN's level by a rejected glitch, DGL high
+     -
+     - 0
+     - 0
+     -
+     - extracted core
    * - Latch upsets and OUT excursions, VSSH at 1 V/ns and 2 V/ns, 30 seeds at 1 V/ns
      -
      - 0
@@ -310,9 +353,14 @@ delays from the extracted core alone. The model's figures are described under De
      -
      - extracted core
 
-The project's goals of 3.0 ns on both edges at ss_cold, 125 C, VSSH 0 V are missed (3.41 ns rising
-and 3.51 ns falling), and the skew goal of 0.3 ns is met. The sense trip that keeps a runt at the
-latch from reaching OUT costs about 0.25 ns an edge there.
+The project's goals of 3.0 ns on both edges at ss_cold, 125 C, VSSH 0 V are missed (3.50 ns rising
+and 3.53 ns falling), and the skew goal of 0.3 ns is met. The sense trip that keeps a runt at the
+latch from reaching OUT costs about 0.25 ns an edge there, and the deglitch mode's input selection
+about 0.05 to 0.1 ns. With DGL high the 4 ns stretch rows are missed (5.64 ns rising and 5.50 ns
+falling at ss_cold, 125 C), because every edge also waits for the filter's width. The rejected and
+passed widths are resolved to the deglitch bench's widths (0.6, 1.0, 1.3, 1.6, 1.9, 2.2, 2.6 and
+3.4 ns, high and low), with pulses 20 ns apart;
+at 14 ns apart the width error at ss_cold, 125 C rose from 0.40 to 0.48 ns.
 
 Delay curves
 ------------
@@ -321,7 +369,8 @@ The curves are made by ``make curves`` on commit 06d0a65, whose circuits are tho
 of 10ab640: the delay bench at tt, ss_cold and ff_hot, with VSSH from 0 to 5 V and the temperature
 at -40, 27 and 125 C (each corner at its own VDDL and VH), and with the load from 0.25 to 4 pF at
 each corner's own temperature. The core is simulated from its extracted layout.
-scripts/delay_curves.py draws them from the sweeps.
+scripts/delay_curves.py draws them from the sweeps. They predate the deglitch mode's input
+selection, which adds about 0.05 to 0.09 ns with DGL low, and have not been made again.
 
 .. image:: delay_vs_vssh_temp.png
 
@@ -367,10 +416,13 @@ at points that move one condition at a time: VDDL to 1.62, 1.80 and 1.98 V, VH t
 5.5 V, VSSH to 1.25 and 5 V, IREF to 8 and 12 uA, the load to 0.5 and 2 pF, and the temperature
 to -40, 27 and 125 C. The core deck's gates are driven with the level and rise time that the
 pulse generator gave at the same point, and the buffer's input with the latch node's own slope.
-The bench also simulates the whole circuit at the corner, in one run beside the stage decks in
-which VSSH steps from 0 to 2.5 to 5 V with a fall and a rise measured at each level, and compares
-the two. The stages below are the model's at each corner's own temperature, VSSH 0 V and 1 pF,
-from the clean-clone CI run of commit 10ab640 on 2026-12-23.
+The pulse generator deck also runs with DGL high at the corner's three temperatures. The bench
+simulates the whole circuit at the corner twice, with DGL low and high, each in one run beside the
+stage decks in which VSSH steps from 0 to 2.5 to 5 V with a fall and a rise measured at each level,
+and compares the model with both. The stages below are the model's at each corner's own
+temperature, VSSH 0 V and 1 pF, from the clean-clone CI run of commit e3f7bea on 2026-12-24. The
+model agreed with the whole circuit within 2.51% at tt, 2.48% at ss_cold and 1.99% at ff_hot over
+both modes and the three levels of VSSH.
 
 .. list-table::
    :header-rows: 1
@@ -383,12 +435,12 @@ from the clean-clone CI run of commit 10ab640 on 2026-12-23.
      - ff_hot, rise
      - ff_hot, fall
    * - Pulse generator, IN to the boosted gate
-     - 0.465
-     - 0.521
-     - 0.649
-     - 0.735
-     - 0.399
-     - 0.439
+     - 0.537
+     - 0.564
+     - 0.792
+     - 0.800
+     - 0.445
+     - 0.467
    * - Sink, gate to node D
      - 0.181
      - 0.181
@@ -399,24 +451,31 @@ from the clean-clone CI run of commit 10ab640 on 2026-12-23.
    * - Latch flip, node D to the latch node
      - 0.762
      - 0.765
-     - 1.230
-     - 1.233
+     - 1.231
+     - 1.235
      - 0.594
      - 0.596
    * - Buffer, latch node to OUT
-     - 1.097
-     - 1.099
-     - 1.094
+     - 1.101
      - 1.086
+     - 1.098
+     - 1.076
+     - 1.117
      - 1.113
-     - 1.131
    * - Edge delay
-     - 2.506
-     - 2.567
-     - 3.269
-     - 3.349
-     - 2.248
-     - 2.307
+     - 2.581
+     - 2.597
+     - 3.415
+     - 3.407
+     - 2.298
+     - 2.318
+   * - Deglitch filter, DGL high only
+     - 1.739
+     - 1.620
+     - 2.003
+     - 1.874
+     - 1.751
+     - 1.627
 
 .. list-table::
    :header-rows: 1
@@ -430,67 +489,67 @@ from the clean-clone CI run of commit 10ab640 on 2026-12-23.
      - Worst error (%)
    * - tt
      - 0
-     - 2.506
-     - 2.479
-     - 2.568
-     - 2.556
-     - 1.07
+     - 2.581
+     - 2.566
+     - 2.597
+     - 2.594
+     - 0.61
    * - tt
      - 2.5
-     - 2.189
-     - 2.166
+     - 2.265
      - 2.251
-     - 2.227
-     - 1.08
+     - 2.279
+     - 2.263
+     - 0.73
    * - tt
      - 5
-     - 2.148
-     - 2.084
-     - 2.210
+     - 2.224
+     - 2.169
+     - 2.238
+     - 2.188
+     - 2.51
+   * - ss_cold
+     - 0
+     - 3.415
+     - 3.388
+     - 3.407
+     - 3.411
+     - 0.81
+   * - ss_cold
+     - 2.5
+     - 2.648
+     - 2.715
+     - 2.641
+     - 2.703
+     - 2.48
+   * - ss_cold
+     - 5
+     - 2.607
+     - 2.602
+     - 2.600
+     - 2.604
+     - 0.19
+   * - ff_hot
+     - 0
+     - 2.298
+     - 2.294
+     - 2.318
+     - 2.325
+     - 0.33
+   * - ff_hot
+     - 2.5
+     - 2.133
+     - 2.120
      - 2.153
-     - 3.10
-   * - ss_cold
-     - 0
-     - 3.269
-     - 3.229
-     - 3.349
-     - 3.334
-     - 1.23
-   * - ss_cold
-     - 2.5
-     - 2.502
-     - 2.560
-     - 2.583
-     - 2.636
-     - 2.24
-   * - ss_cold
-     - 5
-     - 2.462
-     - 2.446
-     - 2.542
-     - 2.536
-     - 0.63
-   * - ff_hot
-     - 0
-     - 2.248
-     - 2.234
-     - 2.307
-     - 2.303
-     - 0.62
-   * - ff_hot
-     - 2.5
-     - 2.083
-     - 2.060
-     - 2.142
-     - 2.119
-     - 1.14
+     - 2.141
+     - 0.65
    * - ff_hot
      - 5
-     - 2.039
-     - 1.988
-     - 2.098
-     - 2.052
-     - 2.58
+     - 2.089
+     - 2.048
+     - 2.108
+     - 2.074
+     - 1.99
 
 The jitter of each edge is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the estimate takes three switching nodes, finds each node's noise from
@@ -498,7 +557,7 @@ silent in a transient, so the estimate takes three switching nodes, finds each n
 IN held at half of VDDL, node D with the gate held at its boosted level and the pulse settled,
 and the buffer's first stage with its input held at half of VH), integrates it from 100 kHz to
 10 GHz, divides it by the node's slope at its crossing in the stage decks, and adds the three in
-quadrature. It gives 0.24 to 0.33 ps RMS over the three corners, far below any figure that the
+quadrature. It gives 0.26 to 0.35 ps RMS over the three corners, far below any figure that the
 specification bounds.
 
 The model runs two records too long for the transistors, both recorded with their command, date and
@@ -573,7 +632,7 @@ voltage between every pair of terminals of every device of the IP. The ratings a
 SkyWater SKY130 PDK documentation, Device Details, for the 5.0V/10.5V FETs, the 1.8V FETs and the
 MiM capacitor, with the thin-oxide devices held to 50 mV above VDDL. The rows run at ss_cold and
 ff_hot, each at -40 C and 125 C, because the thick-oxide figures peak at ff with VH at 5.5 V and
-the thin-oxide figure at ss_cold with VDDL at 1.62 V. Figures are from the clean-clone CI run of commit 10ab640 on 2026-12-23.
+the thin-oxide figure at ss_cold with VDDL at 1.62 V. Figures are from the clean-clone CI run of commit e3f7bea on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -589,28 +648,28 @@ the thin-oxide figure at ss_cold with VDDL at 1.62 V. Figures are from the clean
      - 5.5
      - 4.941
      - 4.951
-     - 5.663
-     - 5.645
+     - 5.662
+     - 5.647
      - V
    * - drain-extended NMOS drain to source
      - 10.5
      - 6.145
-     - 6.087
-     - 6.860
-     - 6.759
+     - 5.988
+     - 6.813
+     - 6.710
      - V
    * - g5v0d10v5 PMOS drain to source
      - 5.5
-     - 4.635
-     - 4.611
-     - 5.663
-     - 5.593
+     - 4.650
+     - 4.614
+     - 5.662
+     - 5.595
      - V
    * - 1.8 V FET pairs above VDDL
      - 50
      - 159.5
-     - 109.4
-     - 141.2
+     - 108.9
+     - 141.0
      - 113.0
      - mV
    * - MiM capacitor
@@ -628,7 +687,8 @@ floating supply. At ff, -40 C both figures come from the reset window's last nod
 reset detector's gate kicks 0.16 V below VSSH on the first edge after the bench's operating point,
 where the latch starts with Q and QB both at 2.06 V. At 125 C both come from the window chains at
 the edges inside the ramps, whose middle nodes pass their rails by about 0.09 V. The inner nodes of
-the detector and level path stacks pass their rails by 0.1 to 0.2 V. The thin-oxide figure is the
+the detector stacks pass their rails by 0.1 to 0.2 V; the level path's inner node is held at VH
+whenever its upper device is off (design notes, Floating level path node). The thin-oxide figure is the
 gate-drain overshoot of ordinary static gates of the pulse generator at their edge rates. These
 three rows stay open, marked out of reach with the records of their attempts, and the design
 notes give the attempts made on each.
@@ -665,8 +725,8 @@ the window chains' nmos and pmos stay aligned. The plot is made by scripts/layou
 
 In signoff/hsls_core.toml the core has zero DRC errors and an LVS match. The core bench drives
 the pulse gates through a 500 ohm source and loads OUT with 1 pF. It gives 0.45 to 1.60 ns from gate
-to latch node against a budget of 1.8 ns, and 0.84 to 1.49 ns from the latch node that is pulled up
-to OUT against a budget of 1.5 ns, each at -40 C and 125 C and at VSSH 0 and 5 V (the clean-clone CI run of commit 10ab640 on 2026-12-23). The
+to latch node against a budget of 1.8 ns, and 0.83 to 1.49 ns from the latch node that is pulled up
+to OUT against a budget of 1.5 ns, each at -40 C and 125 C and at VSSH 0 and 5 V (the clean-clone CI run of commit e3f7bea on 2026-12-24). The
 whole-circuit benches in signoff/hsls.toml simulate the extracted core with the schematic netlists
 of the pulse generator and the sequencer.
 
@@ -764,7 +824,8 @@ follow, with a peak drive of 1.311, 1.384 and 1.210 V on the diode that threaten
 The nominal run and 28 of the 30 seeds counted the same, with a diode drive of 1.306 to 1.313 V.
 Seeds 7 and 19 did not finish: each stalled in ngspice's time step with gear integration, and
 they were stopped after 11 and 10 minutes against 30 to 55 s for the others, so they stand
-unmeasured.
+unmeasured. This record predates the deglitch mode and the level path's tie, and has not been run
+again.
 
 Changes from the original design
 --------------------------------

@@ -16,6 +16,10 @@ circuit within 3.10% at tt, 2.24% at ss_cold and 2.58% at ff_hot, at VSSH 0, 2.5
 whole-circuit run that steps VSSH through the three levels.
 doc/model_records.png is drawn from the two records by scripts/record_plots.py.
 
+Since then the pulse generator has gained the deglitch mode's input selection, which adds about
+0.05 to 0.09 ns to each edge at ss_cold, 125 C with DGL low, and the buffer a tie on its level path.
+The records have not been run again on those circuits.
+
 .. image:: model_records.png
 
 Duty-cycle distortion
