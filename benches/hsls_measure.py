@@ -491,13 +491,14 @@ def refresh_checks(times, table, out, vh, vdd, in_edges, glitches):
     return len(covered), wrong
 
 
-def deglitch_pulses(table, vdd, vh):
+def deglitch_pulses(table, vdd, vh, found=None):
     """Each IN pulse of the deglitch bench as (width, sense, outcome), narrowest first, with the
-    outcome of pulse_outcome, and the pulses that are glitches over a strobe.
+    outcome of pulse_outcome, and the pulses that are glitches over a strobe. found is the record's
+    signals, where the caller has them already.
 
     IN pulses that start within SETTLE after a strobe are the glitches over it and are judged by the
     refresh check only. Each other pulse is judged by the OUT edges up to the next IN edge."""
-    times, _, in_edges, out_edges = signals(table, vdd, vh)
+    times, _, in_edges, out_edges = found or signals(table, vdd, vh)
     if not in_edges:
         raise MeasureError("IN has no edge in the record")
     strobes = [begin for begin, _ in gate_pulses(times, table["rfs"], vdd)]
@@ -522,7 +523,8 @@ def deglitch_pulses(table, vdd, vh):
 def deglitch_figures(table, vdd, vh):
     """Widest IN pulse that the filter rejected with every narrower one, narrowest that reached OUT
     with every wider one, the worst width error from there on, and refreshes that left OUT wrong."""
-    judged, glitches = deglitch_pulses(table, vdd, vh)
+    found = signals(table, vdd, vh)
+    judged, glitches = deglitch_pulses(table, vdd, vh, found)
     rejected = 0.0
     for width, _, outcome in judged:
         if outcome != 0.0:
@@ -537,7 +539,7 @@ def deglitch_figures(table, vdd, vh):
         raise MeasureError("the widest IN pulse did not reach OUT")
     errors = [abs(outcome - width) for width, _, outcome in judged if width >= passed]
 
-    times, out, in_edges, _ = signals(table, vdd, vh)
+    times, out, in_edges, _ = found
     covered, wrong = refresh_checks(times, table, out, vh, vdd, in_edges, glitches)
     return {"rejected_ns": rejected * 1e9, "passed_ns": passed * 1e9, "width_error_ns": max(errors) * 1e9,
             "wrong_refreshes": wrong, "refresh_glitches": covered}

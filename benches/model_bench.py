@@ -30,8 +30,6 @@ CLOAD = 1e-12
 CLOADS = (0.5e-12, 2e-12)
 VSSH_STEPS = (1.25, 5.0)
 VSSH_COMPARED = (0.0, 2.5, 5.0)
-# stage decks one at a time beside the two whole-circuit runs; side by side they slowed every other bench of a CI run
-BATCH = 1
 
 RESULTS = {
     "generator": ["rise_generator", "rise_gate", "rise_gate_rise", "rise_inverter_slope",
@@ -127,21 +125,6 @@ class Simulator:
     def run(self, kind, point, extra=None):
         return self.finish(self.start(kind, point, extra))
 
-    def run_all(self, jobs):
-        """Results of (kind, point, extra) jobs in their order, at most BATCH ngspice runs at a time."""
-        results = []
-        for first in range(0, len(jobs), BATCH):
-            started = [self.start(*job) for job in jobs[first:first + BATCH]]
-            try:
-                for run in started:
-                    results.append(self.finish(run))
-            finally:
-                for _, _, process in started:
-                    if process.poll() is None:
-                        process.kill()
-                        process.wait()
-        return results
-
 
 def gate_drive(generator):
     """Core stimulus from the generator: each gate's level and 10 to 90% rise."""
@@ -178,24 +161,23 @@ def stage_points(sim, center):
         + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]
     # DGL high at the center and its other temperatures, for the deglitch filter's term
     high = [dict(point, dgl=1) for point in [center] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])]]
-    jobs = [("generator", point, None) for point in low] + [("generator", point, {"dgl": 1}) for point in high]
-    generator = [dict(point, **result) for point, result in zip(low + high, sim.run_all(jobs))]
+    generator = [dict(point, **sim.run("generator", point)) for point in low] \
+        + [dict(point, **sim.run("generator", point, {"dgl": 1})) for point in high]
 
     core_conditions = [center] + [dict(center, vddl=v) for v in others(VDDL_RANGE, center["vddl"])] \
         + [dict(center, vh=v) for v in others(VH_RANGE, center["vh"])] + [dict(center, vssh=v) for v in VSSH_STEPS] \
         + [dict(center, iref=i) for i in IREF_STEPS] + [dict(center, temp=t) for t in others(TEMPS, center["temp"])] \
         + [dict(center, cload=c) for c in CLOADS]
-    jobs = [("core", point, gate_drive(done_at(generator, point, ("vddl", "temp")))) for point in core_conditions]
-    core = [dict(point, **result) for point, result in zip(core_conditions, sim.run_all(jobs))]
+    core = [dict(point, **sim.run("core", point, gate_drive(done_at(generator, point, ("vddl", "temp")))))
+            for point in core_conditions]
     return generator, core
 
 
 def jitter_estimate(sim, center, generator, core):
     """RMS jitter of each edge from the noise at its switching nodes over their slopes."""
-    buffer, set_side, reset_side = sim.run_all([
-        ("buffer", center, latch_slope(core)),
-        ("noise", center, {"gate": generator["rise_gate"], "set": 1}),
-        ("noise", center, {"gate": generator["fall_gate"], "set": 0})])
+    buffer = sim.run("buffer", center, latch_slope(core))
+    set_side = sim.run("noise", center, {"gate": generator["rise_gate"], "set": 1})
+    reset_side = sim.run("noise", center, {"gate": generator["fall_gate"], "set": 0})
     result = {}
     for edge, noise, side in (("rise", set_side, "set"), ("fall", reset_side, "reset")):
         result[edge] = hsls_model.jitter({
@@ -269,10 +251,11 @@ def main(argv=None):
         print(f"{tag}_ns = {row['model_ns']:.4f}")
         print(f"{tag}_transistors_ns = {row['transistors_ns']:.4f}")
     for edge in hsls_model.EDGES:
-        for stage, value in model.stages(edge, vddl=center["vddl"], vh=center["vh"]).items():
+        stages = model.stages(edge, vddl=center["vddl"], vh=center["vh"])
+        for stage, value in stages.items():
             print(f"{edge}_{stage}_ns = {value * 1e9:.4f}")
         filtered = model.stages(edge, vddl=center["vddl"], vh=center["vh"], dgl=True)["generator"]
-        print(f"{edge}_filter_ns = {(filtered - model.stages(edge, vddl=center['vddl'], vh=center['vh'])['generator']) * 1e9:.4f}")
+        print(f"{edge}_filter_ns = {(filtered - stages['generator']) * 1e9:.4f}")
     for edge in hsls_model.EDGES:
         print(f"jitter_estimate_{edge}_ps = {jitter[edge] * 1e12:.4f}")
     print(f"skew_ns = {model.skew(vddl=center['vddl'], vh=center['vh']) * 1e9:.4f}")

@@ -490,12 +490,17 @@ def test_pulses_need_a_long_pulse():
         measure.pulse_figures(record, VDD, VH)
 
 
-def run_pulses(folder, text=None):
+def run_kind(folder, kind, text=None):
+    """The measurement command for one kind of bench, on a record of that kind written into folder."""
     script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
     if text is not None:
-        (folder / "pulses.txt").write_text(text)
+        (folder / f"{kind}.txt").write_text(text)
     env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, str(script), "pulses"], env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(script), kind], env=env, capture_output=True, text=True)
+
+
+def run_pulses(folder, text=None):
+    return run_kind(folder, "pulses", text)
 
 
 def test_pulses_command(tmp_path):
@@ -629,11 +634,7 @@ def test_deglitch_widest_pulse_must_pass():
 
 
 def run_deglitch(folder, text=None):
-    script = Path(__file__).resolve().parents[1] / "benches" / "hsls_measure.py"
-    if text is not None:
-        (folder / "deglitch.txt").write_text(text)
-    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VH": "5", "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, str(script), "deglitch"], env=env, capture_output=True, text=True)
+    return run_kind(folder, "deglitch", text)
 
 
 def test_deglitch_command(tmp_path):
